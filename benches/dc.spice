@@ -1,0 +1,41 @@
+orrery-tune offset and DC gain
+.include "$ROOT/spice/orrery_tune.spice"
+.include "$ROOT/benches/fixture.spice"
+vinp inps 0 dc 1.0 ac 0.5
+vinn inns 0 dc 1.0 ac -0.5
+
+.control
+save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
+@search
+
+* zero input, then +-50 mV differential
+op
+let zero = v(outp) - v(outn)
+let cells = vector(8)
+let cells[0] = v(inp) - v(xdut.x1n)
+let cells[1] = v(outp) - v(xdut.x1p)
+let cells[2] = v(inn) - v(xdut.x1p)
+let cells[3] = v(outn) - v(xdut.x1n)
+let cells[4] = v(xdut.y1p) - v(xdut.x1n)
+let cells[5] = v(xdut.y1p) - v(xdut.x2n)
+let cells[6] = v(xdut.y1n) - v(xdut.x1p)
+let cells[7] = v(xdut.y1n) - v(xdut.x2p)
+let cell_dc_mv = vecmax(abs(cells)) * 1000
+alter vinp dc = 1.025
+alter vinn dc = 0.975
+op
+let high = v(outp) - v(outn)
+alter vinp dc = 0.975
+alter vinn dc = 1.025
+op
+let low = v(outp) - v(outn)
+
+let gain = (high - low) / 0.1
+let gain_db = 20 * log10(gain)
+let offset_mv = zero / gain * 1000
+echo "figure code = $nearest"
+echo "figure gain_db = $&gain_db"
+echo "figure offset_mv = $&offset_mv"
+echo "figure cell_dc_mv = $&cell_dc_mv"
+.endc
+.end

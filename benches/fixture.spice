@@ -1,0 +1,32 @@
+* orrery-tune bench fixture
+
+* supply, reference current and common-mode reference
+* start is the supply's share at time zero; the start-up bench sets it to 0
+.param start=1 ramp=10u
+vsup vdd 0 dc {vdd} pwl(0 {vdd*start} {ramp} {vdd})
+iiref vdd iref 10u
+vcmref vcmsource 0 1.0
+rcmref vcmsource vcm 1k
+
+* code pins, driven at VDD CMOS levels through 1 kohm
+.param code=32
+vd0 d0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vd1 d1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vd2 d2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vd3 d3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vd4 d4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vd5 d5s 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+
+* input through 100 ohm per side, ADC sampling capacitors on the outputs
+rinp inps inp 100
+rinn inns inn 100
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+xdut vdd 0 inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 orrery_tune

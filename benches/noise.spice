@@ -1,0 +1,16 @@
+orrery-tune output noise
+.include "$ROOT/spice/orrery_tune.spice"
+.include "$ROOT/benches/fixture.spice"
+vinp inps 0 dc 1.0 ac 0.5
+vinn inns 0 dc 1.0 ac -0.5
+
+.control
+save outp outn
+@search
+noise v(outp, outn) vinp dec 20 1 300k
+setplot noise2
+let noise_uvrms = onoise_total * 1e6
+echo "figure code = $nearest"
+echo "figure noise_uvrms = $&noise_uvrms"
+.endc
+.end

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Run one command bench in one ngspice process and print its figures.
+
+The deck is benches/BENCH.spice with the corner's header and the cells' netlist
+included after its title line, and the nearest-code search pasted where a line
+reads @search. Lines that the deck echoes as 'figure NAME = VALUE' are printed
+as figures; records that it writes are measured here.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import thd  # noqa: E402
+
+FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                      r"is not a valid .* line|undefined parameter|unable to open|could not find|"
+                      r"^\s*\S+ failed!|measure .* failed|singular matrix", re.I | re.M)
+FIGURE = re.compile(r"^figure (\w+) = (\S+)\s*$", re.M)
+NUMBER = re.compile(r"^-?\d+(\.\d*)?([eE][-+]?\d+)?$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def deck(bench, header, netlist):
+    source = ROOT / "benches" / f"{bench}.spice"
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {source}: {error.strerror}") from None
+    search = (ROOT / "benches" / "search.control").read_text().splitlines()
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        if line.strip() == "@search":
+            out += search
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out) + "\n"
+
+
+def simulate(bench, folder):
+    text = deck(bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    path = folder / f"{bench}.deck.spice"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{bench}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (bench + '.log')}")
+    problem = FAILURES.search(log)
+    if problem:
+        line = log[log.rfind("\n", 0, problem.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported '{line}'; see {folder / (bench + '.log')}")
+    if "Note: Simulation executed from .control section" not in log and "search failed" not in log:
+        raise BenchError(f"the control block did not finish; see {folder / (bench + '.log')}")
+    return log
+
+
+def figures(log):
+    found = {}
+    for name, value in FIGURE.findall(log):
+        if not NUMBER.match(value):
+            raise BenchError(f"figure {name} is '{value}', not a number")
+        found[name] = float(value)
+    return found
+
+
+def distortion(folder, name, frequency):
+    time, value = thd.read(folder / name)
+    return thd.distortion(time, value, frequency)
+
+
+def post_thd(folder, found):
+    result = distortion(folder, "thd_record.txt", 20e3)
+    found.update({key: result[key] for key in ("thd_db", "hd2_db", "hd3_db")})
+    found["amplitude_vppd"] = 2 * result["amplitude"]
+    floor = distortion(folder, "floor_record.txt", 20e3)
+    found["floor_db"] = floor["thd_db"]
+
+
+def post_compare(folder, found):
+    linear = distortion(folder, "linear_record.txt", 20e3)
+    plain = distortion(folder, "plain_record.txt", 20e3)
+    found["thd_linear_db"] = linear["thd_db"]
+    found["thd_plain_db"] = plain["thd_db"]
+    found["hd3_linear_db"] = linear["hd3_db"]
+    found["hd3_plain_db"] = plain["hd3_db"]
+    found["thd_gain_db"] = plain["thd_db"] - linear["thd_db"]
+
+
+def post_function(folder, found):
+    output = thd.read(folder / "function_output.txt")
+    source = thd.read(folder / "function_input.txt")
+    gains = {}
+    for frequency in (100e3, 3e6):
+        sent = thd.tone(*source, frequency, 10e-6, 30e-6)
+        got = thd.tone(*output, frequency, 10e-6, 30e-6)
+        gains[frequency] = 20 * math.log10(got / sent)
+    found["gain_100k_db"] = gains[100e3]
+    found["gain_3m_db"] = gains[3e6]
+    if abs(gains[100e3]) <= 1.0:
+        found["rejection_db"] = gains[100e3] - gains[3e6]
+    else:
+        print(f"function: the 100 kHz gain is {gains[100e3]:.2f} dB, more than 1 dB from unity, so rejection is not printed")
+
+
+POST = {"thd": post_thd, "compare": post_compare, "function": post_function}
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: run.py BENCH", file=sys.stderr)
+        return 2
+    bench = sys.argv[1]
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        log = simulate(bench, folder)
+        for line in log.splitlines():
+            if line.startswith("search"):
+                print(line)
+        if "search failed" in log:
+            return 0
+        found = figures(log)
+        if bench in POST:
+            POST[bench](folder, found)
+    except (BenchError, thd.RecordError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

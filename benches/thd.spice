@@ -1,0 +1,30 @@
+orrery-tune distortion at 20 kHz
+.include "$ROOT/spice/orrery_tune.spice"
+.include "$ROOT/benches/fixture.spice"
+.param amp=0.25
+vinp inps 0 dc 1.0 ac 0.5 sin(1.0 {amp} 20k)
+vinn inns 0 dc 1.0 ac -0.5 sin(1.0 {-amp} 20k)
+
+* numerical floor: a linear RC of kit passives under the same transient
+vfloor floorin 0 dc 1.0 sin(1.0 0.5 20k)
+xrfloor floorin floorout 0 rppd w=2u l=384u b=0
+xcfloor floorout 0 cap_cmim w=40.82u l=40.82u
+
+.control
+save outp outn floorout
+@search
+
+* input level for 1.0 Vppd at the output
+ac lin 1 20k 20k
+let gain = mag(v(outp) - v(outn))
+let amplitude = 0.25 / gain
+alterparam amp = $&amplitude
+reset
+
+tran 20n 250u 0 20n
+let vout = v(outp) - v(outn)
+wrdata thd_record.txt vout
+wrdata floor_record.txt v(floorout)
+echo "figure code = $nearest"
+.endc
+.end

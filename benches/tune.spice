@@ -1,0 +1,31 @@
+orrery-tune corner-frequency tuning
+.include "$ROOT/spice/orrery_tune.spice"
+.include "$ROOT/benches/fixture.spice"
+vinp inps 0 dc 1.0 ac 0.5
+vinn inns 0 dc 1.0 ac -0.5
+
+.control
+save outp outn
+@search
+
+* steps to both neighbours
+if $nearest = $low
+  set f_below = $f_other
+  set f_above = $f_high
+else
+  set f_below = $f_low
+  set f_above = $f_other
+end
+let error_pct = abs($f_nearest - $target) / $target * 100
+let step_up = ($f_above - $f_nearest) / $f_nearest * 100
+let step_down = ($f_nearest - $f_below) / $f_below * 100
+let step_max_pct = max(abs(step_up), abs(step_down))
+let step_min_pct = min(step_up, step_down)
+echo "figure code = $nearest"
+let corner_khz = $f_nearest / 1000
+echo "figure corner_khz = $&corner_khz"
+echo "figure error_pct = $&error_pct"
+echo "figure step_max_pct = $&step_max_pct"
+echo "figure step_min_pct = $&step_min_pct"
+.endc
+.end

@@ -1,0 +1,70 @@
+.subckt ota vdd vss inp inn outp outn vcm ib
+
+* 10 uA reference diode, l=2u keeps 0.29 V of vdsat for mirror accuracy
+XMB ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=1
+
+* tail, five reference units for 50 uA
+XMT tail ib vdd vdd sg13_hv_pmos w=40u l=2u ng=5
+
+* 256 um2 for 0.55 mV offset sigma, w/l=100 for gm/id near 12
+* the body sits on the tail to lower vt, so the tail stays saturated at 3.0 V and 1.2 V input
+XM1P d1n inp tail tail sg13_hv_pmos w=160u l=1.6u ng=16
+* matched to xm1p
+XM1N d1p inn tail tail sg13_hv_pmos w=160u l=1.6u ng=16
+
+* 25 uA, l=8u for first-stage gain, 160 um2 keeps its offset share under the pair's
+XML1 d1n cmfb vss vss sg13_hv_nmos w=20u l=8u ng=5
+* matched to xml1
+XML2 d1p cmfb vss vss sg13_hv_nmos w=20u l=8u ng=5
+
+* 100 uA, gm near 1.1 mS sets the second pole above twice the unity-gain frequency
+XM2P outp d1n vss vss sg13_hv_nmos w=80u l=1u ng=8
+* matched to xm2p
+XM2N outn d1p vss vss sg13_hv_nmos w=80u l=1u ng=8
+* ten reference units for 100 uA, enough to source 30 uA into 16.7 kohm
+XM3P outp ib vdd vdd sg13_hv_pmos w=80u l=2u ng=10
+* matched to xm3p
+XM3N outn ib vdd vdd sg13_hv_pmos w=80u l=2u ng=10
+
+* 2.1 kohm, twice 1/gm of xm2p, keeps the miller zero in the left half plane
+XRZP d1n zp vss rppd w=1u l=8u b=0
+* 1.9 pF with the input pair sets about 20 MHz unity-gain frequency
+XCCP zp outp cap_cmim w=36u l=36u
+* matched to xrzp
+XRZN d1p zn vss rppd w=1u l=8u b=0
+* matched to xccp
+XCCN zn outn cap_cmim w=36u l=36u
+
+* one of four straight 85 um segments, 1.1 Mohm from outp to cm
+XRS1P outp sp1 vss rhigh w=0.5u l=85u b=0
+* second segment
+XRS2P sp1 sp2 vss rhigh w=0.5u l=85u b=0
+* third segment
+XRS3P sp2 sp3 vss rhigh w=0.5u l=85u b=0
+* fourth segment
+XRS4P sp3 cm vss rhigh w=0.5u l=85u b=0
+* one of four straight 85 um segments, 1.1 Mohm from outn to cm
+XRS1N outn sn1 vss rhigh w=0.5u l=85u b=0
+* second segment
+XRS2N sn1 sn2 vss rhigh w=0.5u l=85u b=0
+* third segment
+XRS3N sn2 sn3 vss rhigh w=0.5u l=85u b=0
+* fourth segment
+XRS4N sn3 cm vss rhigh w=0.5u l=85u b=0
+* 0.2 pF bypass puts the sense zero on the pole of the rhigh and the cmfb gate
+XCSP outp cm cap_cmim w=12u l=12u
+* matched to xcsp
+XCSN outn cm cap_cmim w=12u l=12u
+
+* two reference units, 20 uA for the cmfb pair
+XMCT ctail ib vdd vdd sg13_hv_pmos w=16u l=2u ng=2
+* w/l=1.25 keeps gm low, so the cmfb loop crosses near 2 MHz below the cmfb gate pole
+XMC1 cmfb cm ctail ctail sg13_hv_pmos w=5u l=4u ng=1
+* matched to xmc1, takes vcm on its gate only
+XMC2 cref vcm ctail ctail sg13_hv_pmos w=5u l=4u ng=1
+* 10 uA diode, two of the five load fingers so the loads carry 25 uA
+XMD1 cmfb cmfb vss vss sg13_hv_nmos w=8u l=8u ng=2
+* matched to xmd1, balances the drain voltages of the cmfb pair
+XMD2 cref cref vss vss sg13_hv_nmos w=8u l=8u ng=2
+
+.ends ota
