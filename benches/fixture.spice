@@ -30,3 +30,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 xdut vdd 0 inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 orrery_tune
+
+* The operating point can fail from a cold guess at some codes, so start it near
+* the signal common mode, the OTA bias diodes and a typical gate node.
+.nodeset v(xdut.x1p)=1 v(xdut.x1n)=1 v(xdut.x2p)=1 v(xdut.x2n)=1
+.nodeset v(xdut.y1p)=1 v(xdut.y1n)=1 v(outp)=1 v(outn)=1
+.nodeset v(xdut.ib1)={vdd-1.1} v(xdut.ib2)={vdd-1.1}
+.nodeset v(xdut.m0)=2.2 v(xdut.m1)=2.2 v(xdut.m2)=2.2 v(xdut.m3)=2.2

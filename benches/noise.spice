@@ -8,7 +8,6 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn
 @search
 noise v(outp, outn) vinp dec 20 1 300k
-setplot noise2
 let noise_uvrms = onoise_total * 1e6
 echo "figure code = $nearest"
 echo "figure noise_uvrms = $&noise_uvrms"

@@ -6,6 +6,6 @@ vinp inps 0 dc 1.0
 vinn inns 0 dc 1.0
 .save vdd i(vsup)
 .tran 50n 20u
-.meas tran supply_ua avg i(vsup) from=10u to=20u
-.meas tran power_mw param='-supply_ua*vdd*1000'
+.meas tran supply_current avg i(vsup) from=10u to=20u
+.meas tran power_mw param='-supply_current*vdd*1000'
 .end

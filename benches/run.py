@@ -17,9 +17,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import thd  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import probes  # noqa: E402
+
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                       r"is not a valid .* line|undefined parameter|unable to open|could not find|"
-                      r"^\s*\S+ failed!|measure .* failed|singular matrix", re.I | re.M)
+                      r"\bfailed!|operating point failed|measure .* failed", re.I | re.M)
 FIGURE = re.compile(r"^figure (\w+) = (\S+)\s*$", re.M)
 NUMBER = re.compile(r"^-?\d+(\.\d*)?([eE][-+]?\d+)?$")
 
@@ -35,24 +38,28 @@ def environment(name):
     return value
 
 
-def deck(bench, header, netlist):
+def deck(bench, header, netlist, folder):
     source = ROOT / "benches" / f"{bench}.spice"
     try:
         lines = source.read_text().splitlines()
     except OSError as error:
         raise BenchError(f"cannot read {source}: {error.strerror}") from None
-    search = (ROOT / "benches" / "search.control").read_text().splitlines()
+    pasted = {
+        "@search": lambda: (ROOT / "benches" / "search.control").read_text().splitlines(),
+        "@probes": lambda: [f'.include "{probes.write(netlist, folder)}"'],
+        "@loops": lambda: probes.control(),
+    }
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
-        if line.strip() == "@search":
-            out += search
+        if line.strip() in pasted:
+            out += pasted[line.strip()]()
         else:
             out.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(out) + "\n"
 
 
 def simulate(bench, folder):
-    text = deck(bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    text = deck(bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
     path = folder / f"{bench}.deck.spice"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

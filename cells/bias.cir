@@ -64,6 +64,8 @@ XMsn1 s_d1 s_d1 vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMsn2 s_gate s_d1 vss vss sg13_hv_nmos w=2u l=4u ng=1
 * dominant pole, 1 pf
 XCs s_gate vss cap_cmim w=26u l=26u
+* keeps the vcm copy up when the pedestal is off, so that the replica cannot sit reversed
+XMcp cm pb vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 * source follower sinks the pedestal current, wide to keep its gate above 0.2 v
 XMf vss s_gate cm cm sg13_hv_pmos w=20u l=1u ng=2
 
