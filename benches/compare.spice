@@ -16,6 +16,9 @@ rplainn inns plainn 100
 cplainp plainoutp 0 2p
 cplainn plainoutn 0 2p
 xplain vdd 0 plainp plainn plainoutp plainoutn vcm irefplain vg orrery_tune_plain
+.nodeset v(xplain.x1p)=1 v(xplain.x1n)=1 v(xplain.x2p)=1 v(xplain.x2n)=1
+.nodeset v(xplain.y1p)=1 v(xplain.y1n)=1 v(plainoutp)=1 v(plainoutn)=1
+.nodeset v(xplain.ib1)={vdd-1.1} v(xplain.ib2)={vdd-1.1}
 
 .control
 save outp outn plainoutp plainoutn

@@ -8,9 +8,11 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
 @search
 
-* zero input, then +-50 mV differential
+* zero input, then +-25 mV on each side; each op is a plot of its own, so keep
+* results in variables
 op
 let zero = v(outp) - v(outn)
+set zero = "$&zero"
 let cells = vector(8)
 let cells[0] = v(inp) - v(xdut.x1n)
 let cells[1] = v(outp) - v(xdut.x1p)
@@ -21,21 +23,21 @@ let cells[5] = v(xdut.y1p) - v(xdut.x2n)
 let cells[6] = v(xdut.y1n) - v(xdut.x1p)
 let cells[7] = v(xdut.y1n) - v(xdut.x2p)
 let cell_dc_mv = vecmax(abs(cells)) * 1000
+set cell_dc_mv = "$&cell_dc_mv"
 alter vinp dc = 1.025
 alter vinn dc = 0.975
 op
 let high = v(outp) - v(outn)
+set high = "$&high"
 alter vinp dc = 0.975
 alter vinn dc = 1.025
 op
-let low = v(outp) - v(outn)
-
-let gain = (high - low) / 0.1
+let gain = ($high - (v(outp) - v(outn))) / 0.1
 let gain_db = 20 * log10(gain)
-let offset_mv = zero / gain * 1000
+let offset_mv = $zero / gain * 1000
 echo "figure code = $nearest"
 echo "figure gain_db = $&gain_db"
 echo "figure offset_mv = $&offset_mv"
-echo "figure cell_dc_mv = $&cell_dc_mv"
+echo "figure cell_dc_mv = $cell_dc_mv"
 .endc
 .end

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # opened between the device that drives the net and the gates it feeds
 SPLITS = {
     "ota": ["cmfb"],
-    "bias": [],
+    "bias": ["u_fb", "p_top", "cm"],
 }
 CODES = (0, 63)
 SWEEP = "ac dec 40 1k 1g"

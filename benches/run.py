@@ -22,7 +22,7 @@ import probes  # noqa: E402
 
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                       r"is not a valid .* line|undefined parameter|unable to open|could not find|"
-                      r"\bfailed!|operating point failed|measure .* failed", re.I | re.M)
+                      r"\bfailed!|operating point failed|measure .* failed|transient op started", re.I | re.M)
 FIGURE = re.compile(r"^figure (\w+) = (\S+)\s*$", re.M)
 NUMBER = re.compile(r"^-?\d+(\.\d*)?([eE][-+]?\d+)?$")
 

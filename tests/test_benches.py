@@ -1,0 +1,71 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import probes  # noqa: E402
+import run  # noqa: E402
+
+
+def write_record(path, time, value):
+    path.write_text("".join(f" {t:.12e}  {v:.12e}\n" for t, v in zip(time, value)))
+
+
+def tones(folder, pass_gain, stop_gain):
+    time = numpy.linspace(0, 30e-6, 30001)
+    sent = 0.125 * numpy.sin(2 * math.pi * 100e3 * time) + 0.125 * numpy.sin(2 * math.pi * 3e6 * time)
+    got = (pass_gain * 0.125 * numpy.sin(2 * math.pi * 100e3 * time + 0.3)
+           + stop_gain * 0.125 * numpy.sin(2 * math.pi * 3e6 * time - 1.0))
+    write_record(folder / "function_input.txt", time, sent)
+    write_record(folder / "function_output.txt", time, got)
+
+
+def test_rejection_from_tones(tmp_path):
+    tones(tmp_path, 0.95, 0.01)
+    found = {}
+    run.post_function(tmp_path, found)
+    assert found["gain_100k_db"] == pytest.approx(20 * math.log10(0.95), abs=0.01)
+    assert found["rejection_db"] == pytest.approx(20 * math.log10(0.95 / 0.01), abs=0.05)
+
+
+def test_rejection_withheld_off_unity(tmp_path):
+    tones(tmp_path, 0.5, 0.001)
+    found = {}
+    run.post_function(tmp_path, found)
+    assert "rejection_db" not in found
+    assert found["gain_100k_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_figures_refuse_garbled():
+    assert run.figures("figure code = 20\nfigure error_pct = 1.5\n") == {"code": 20, "error_pct": 1.5}
+    with pytest.raises(run.BenchError):
+        run.figures("figure error_pct = 1.5x\n")
+
+
+NETLIST = """
+.subckt amp in out vdd vss
+XM1 fb in tail vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+XM2 fb fb vdd vdd sg13_hv_pmos w=1u l=1u ng=1 m=1
+XM3 out fb vdd vdd sg13_hv_pmos w=1u l=1u ng=1 m=1
+XR1 fb vss vss rhigh w=1u l=10u m=1 b=0
+.ends
+"""
+
+
+def test_split_moves_gate_only_loads():
+    text = probes.split(NETLIST, "amp", ["fb"])
+    assert text.startswith(".subckt amp_probe in out vdd vss fb fb_load")
+    assert "XM3 out fb_load vdd vdd" in text
+    assert "XM2 fb fb vdd vdd" in text
+    assert "XR1 fb vss" in text
+
+
+def test_split_refuses_net_without_load():
+    with pytest.raises(probes.ProbeError):
+        probes.split(NETLIST, "amp", ["tail"])
+    with pytest.raises(probes.ProbeError):
+        probes.split(NETLIST, "missing", ["fb"])

@@ -1,0 +1,84 @@
+# orrery-tune
+
+orrery-tune is a tunable, fully differential second-order Butterworth low-pass filter on IHP SG13G2, used as the anti-alias stage ahead of a telemetry ADC. Its corner frequency is set to 300 kHz by a static 6-bit code. It runs from 3.0 to 3.6 V over -40 to 125 C with the signal common mode at 1.0 V, and is built only from sg13_hv devices, rhigh and rppd resistors and cap_cmim capacitors.
+
+The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MOS transistors linearized by their own common mode: each cell's gate sits at the midpoint of two matched 1 Mohm rhigh resistors from its drain and source, so the gate drive no longer follows the signal, and a tuning current injected into that midpoint raises the gate by a control voltage V_c. Cells whose ends carry the same voltages share one gate node (m0 to m3). A binary-weighted PMOS current DAC sets V_c, and matched NMOS sinks at the summing nodes return the injected current so that no DC flows through the channels.
+
+```
+             +------------------------- R_fb (m0, m1), crossed --------------------+
+             |                                                                     |
+  inp/inn ---+-- R_in (m0, m1) --+--[ OTA1 ]--- y1 ---+-- R_2 (m2, m3) --[ OTA2 ]--+--- outp/outn
+                                 |   C1 7.5 pF  |     |                  C2 15 pF
+                                 +-- R_Q (m2, m3) ----+
+                                 |                                  |
+                          sinks s1p/s1n                      sinks s2p/s2n
+                                 |                                  |
+  d0..d5 ------------> [ tune_dac ] -- m0..m3 --> cell gate nodes
+  iref 10 uA --------> [ bias ] -- iu, iped --> tune_dac;  ib1, ib2 --> OTAs
+```
+
+## Results
+
+RESULTS
+
+## Design
+
+| block | file | ports |
+|---|---|---|
+| orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd vss inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 |
+| ota | `cells/ota.cir`, schematic `cells/ota.sch` | vdd vss inp inn outp outn vcm ib |
+| rarray | `cells/rarray.cir`, schematic `cells/rarray.sch` | a0..a7 b0..b7 m0..m3 vss |
+| tune_dac | `cells/tune_dac.cir`, schematic `cells/tune_dac.sch` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
+| bias | `cells/bias.cir`, schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped |
+| rarray_plain | `cells/rarray_plain.cir`, schematic `cells/rarray_plain.sch` | a0..a7 b0..b7 vg vss |
+| orrery_tune_plain | `benches/orrery_tune_plain.spice` | vdd vss inp inn outp outn vcm iref vg |
+
+| pin | use |
+|---|---|
+| iref | 10 uA reference current into the pin |
+| vcm | 1.0 V common-mode reference, gate loads only |
+| d0..d5 | static code at VDD CMOS levels, d0 the LSB |
+| inp, inn | input, common mode 1.0 V |
+| outp, outn | low-pass output, drives the ADC's 2 pF per side |
+
+The leaf cells are xschem schematics. Each is typed out by `tools/schematic.py` from the hand-written SPICE subcircuit beside it (`cells/NAME.cir`), in which every device carries the reason for its size; `cells/rarray.cir` and `cells/tune_dac.cir` are themselves typed out by `cells/rarray.py` and `cells/tune_dac.py`, since they repeat one unit many times. The Makefile netlists the schematics with xschem into `build/`, and the sign-off compares the committed schematics with freshly typed ones. The SPICE top is hand-written and carries estimated wire loads, with the rule stated in the file.
+
+A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt. The gate node's pole is 648 kHz at tt.
+
+### Cell comparison
+
+`make cells` runs `benches/cell_compare.spice` at tt, which sweeps one p/n pair of linearized cells and one of plain cells over +-0.5 V per cell and fits the cubic coefficient g3/g1 of each pair's differential current.
+
+| set-up | linearized (1/V^2) | plain (1/V^2) | ratio |
+|---|---|---|---|
+| other cell of the gate node driven alike, as in the filter | 0.0354 | 0.1826 | 5.17 |
+| other cell of the gate node held at vcm | 0.0853 | 0.1826 | 2.14 |
+
+The architecture splits each cell into two series halves if the ratio is under 3.2. In the filter both cells of a node carry the same voltages, so the first set-up applies and the cells stay whole. The whole-filter comparison is the `compare` testbench (row thd_gain).
+
+## Verification
+
+`signoff` is a tool this project needs: it runs every testbench at the five corners of the locked limits, with 30 fixed-seed mismatch samples where matching matters, and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+| testbench | file | what it measures |
+|---|---|---|
+| tune | `benches/tune.spice` | nearest code to 300 kHz, its error and the steps to both neighbours |
+| thd | `benches/thd.spice` | THD, HD2 and HD3 at 20 kHz and 1.0 Vppd out, and the numerical floor on an rppd and cap_cmim RC |
+| compare | `benches/compare.spice` | THD of the plain-cell copy tuned to the same corner, less that of the filter |
+| dc | `benches/dc.spice` | input-referred offset, DC gain, largest DC voltage across a cell |
+| function | `benches/function.spice` | 100 kHz and 3 MHz tones in a transient, rejection printed only when the 100 kHz gain is within 1 dB |
+| stability | `benches/stability.spice` | phase margin of each OTA's differential and common-mode loop and of each bias loop, opened in place, at codes 0 and 63 |
+| startup | `benches/startup.spice` | settling after a 10 us supply ramp, outputs and gate nodes |
+| power | `benches/power.spice` | supply power at code 63 |
+| noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
+
+Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over four whole periods resampled to a uniform grid.
+
+## Use
+
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests).
+
+    make sim     # the whole filter at tt: its tuned corner, THD, and the plain copy's THD
+    make test    # unit tests, then signoff run on signoff/orrery_tune.toml
+
+`make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`.

@@ -1,0 +1,21 @@
+# Design failures
+
+Each entry is a failure met while the filter was built, with its cause and the fix.
+
+## Search lost at code 32 (AC operating point)
+The first whole-filter function run reported `AC operating point failed` at code 32, the first code of the search, and the search went on with an empty corner frequency. The operating point had started from all nodes at zero, where the OTA bias diodes and the CMFB loops have several solutions to wander through. The fixture now sets `.nodeset` on the summing nodes, the OTA outputs, the OTA bias diodes and the gate nodes, and the bench driver fails on any `failed!` measure or failed operating point, so a lost point stops the run.
+
+## Gate node pole below 1 MHz
+The architecture asked for the gate node's pole near 1 MHz. With R_h = 1 Mohm and at least 100 um^2 of channel per cell, the two channel gates alone (0.42 pF per cell) hold the pole under 750 kHz, and the array gives 648 kHz at tt and 422 kHz at ff_cold. The pole is kept: at 20 kHz the gate follows its ends within 0.02% in amplitude and 0.4 deg in phase, and the injected current loses 0.05%.
+
+## Cell comparison against a partner held at vcm
+The first cell comparison held the other cell of each gate node at vcm. The gate node then follows only half of the measured cell's own average, the quadratic term is half cancelled, and the cubic ratio came out at 2.14, under the 3.2 at which the architecture splits the cells. In the filter both cells of a node carry the same voltages (exactly for R_Q with R_2, in the pass band for R_in with the opposite R_fb). With the partner driven alike the ratio is 5.17, so the cells stay whole. `benches/cell_compare.spice` prints both set-ups.
+
+## CMFB loop cannot be opened at the OTA pins
+The CMFB senses the outputs through rhigh inside the OTA cell, so a same-sign break at the output pins leaves the CMFB loop closed and reads a loop gain of -69 dB. The `stability` bench opens it at the CMFB amplifier's output instead, in a copy of the OTA whose load gates are moved to a second net, and the bias block's loops the same way. The bench is therefore a command (`benches/probes.py` writes the copy into the run folder) rather than the plain deck of the architecture's table.
+
+## Pedestal dead at ff_cold
+In the first cut of the bias block, the filter's common-mode copy `cm` could settle with the replica reversed at ff_cold, code 8, with `cm` at 0.84 V and the pedestal off. A 0.2 uA pull-up into `cm` (`XMcp`) removes the dead state.
+
+## Pedestal from the replica alone spread too far
+A replica at one current density, used alone as V_rep, spread 63 mV or more against the cell's V_t across the five corners, twice the 30 mV that the step budget allows. The pedestal is taken near threshold and scaled by 7/6 with 22 unit currents added, which brings the spread to 26 mV.
