@@ -8,6 +8,21 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn
 @search
 
+* output compliance at the nearest code: the worst output unit's V_sd less its
+* V_dsat and the 0.125 V signal peak that rides on its gate node
+op
+let margin = 1
+let room = v(xdut.xdac.pm00s) - v(xdut.m0) - abs(@n.xdut.xdac.xmpm00.nsg13_hv_pmos[vdss])
+let margin = min(margin, room)
+let room = v(xdut.xdac.pm10s) - v(xdut.m1) - abs(@n.xdut.xdac.xmpm10.nsg13_hv_pmos[vdss])
+let margin = min(margin, room)
+let room = v(xdut.xdac.pm20s) - v(xdut.m2) - abs(@n.xdut.xdac.xmpm20.nsg13_hv_pmos[vdss])
+let margin = min(margin, room)
+let room = v(xdut.xdac.pm30s) - v(xdut.m3) - abs(@n.xdut.xdac.xmpm30.nsg13_hv_pmos[vdss])
+let margin = min(margin, room)
+let compliance_mv = (margin - 0.125) * 1000
+echo "figure compliance_mv = $&compliance_mv"
+
 * steps to both neighbours
 if $nearest = $low
   set f_below = $f_other
