@@ -8,8 +8,8 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
 @search
 
-* zero input, then +-25 mV on each side; each op is a plot of its own, so keep
-* results in variables
+* offset and cell voltages at zero input, then the gain at 1 Hz; each analysis
+* is a plot of its own, so keep results in variables
 op
 let zero = v(outp) - v(outn)
 set zero = "$&zero"
@@ -24,15 +24,10 @@ let cells[6] = v(xdut.y1n) - v(xdut.x1p)
 let cells[7] = v(xdut.y1n) - v(xdut.x2p)
 let cell_dc_mv = vecmax(abs(cells)) * 1000
 set cell_dc_mv = "$&cell_dc_mv"
-alter vinp dc = 1.025
-alter vinn dc = 0.975
-op
-let high = v(outp) - v(outn)
-set high = "$&high"
-alter vinp dc = 0.975
-alter vinn dc = 1.025
-op
-let gain = ($high - (v(outp) - v(outn))) / 0.1
+
+* the AC sources give 1 V differential behind the 100 ohm resistors
+ac lin 1 1 1
+let gain = mag(v(outp) - v(outn))
 let gain_db = 20 * log10(gain)
 let offset_mv = $zero / gain * 1000
 echo "figure code = $nearest"

@@ -11,7 +11,7 @@ save outp outn
 * output compliance at the nearest code: the worst output unit's V_sd less its
 * V_dsat and the 0.125 V signal peak that rides on its gate node
 op
-let margin = 1
+let margin = 10
 let room = v(xdut.xdac.pm00s) - v(xdut.m0) - abs(@n.xdut.xdac.xmpm00.nsg13_hv_pmos[vdss])
 let margin = min(margin, room)
 let room = v(xdut.xdac.pm10s) - v(xdut.m1) - abs(@n.xdut.xdac.xmpm10.nsg13_hv_pmos[vdss])

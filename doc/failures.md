@@ -14,8 +14,14 @@ The first cell comparison held the other cell of each gate node at vcm. The gate
 ## CMFB loop cannot be opened at the OTA pins
 The CMFB senses the outputs through rhigh inside the OTA cell, so a same-sign break at the output pins leaves the CMFB loop closed and reads a loop gain of -69 dB. The `stability` bench opens it at the CMFB amplifier's output instead, in a copy of the OTA whose load gates are moved to a second net, and the bias block's loops the same way. The bench is therefore a command (`benches/probes.py` writes the copy into the run folder) rather than the plain deck of the architecture's table.
 
-## Pedestal dead at ff_cold
-In the first cut of the bias block, the filter's common-mode copy `cm` could settle with the replica reversed at ff_cold, code 8, with `cm` at 0.84 V and the pedestal off. A 0.2 uA pull-up into `cm` (`XMcp`) removes the dead state.
+## Pedestal dead at ff_cold and ss_cold
+In the first cut of the bias block, the common-mode copy `cm` could settle with the replica reversed at ff_cold, code 8, with `cm` at 0.84 V and the pedestal off. A 0.2 uA pull-up into `cm` (`XMcp`) removed that state, but the whole filter then found another one at ss_cold, code 15: the pedestal converter off, `iped` 0.2 V below vdd and the gate nodes at V_c = 0.25 V, where the 2 Mohm rhigh paths carry the filter at 12 kHz. The replica had been fed 16 nA, so its gate could sit below `cm`. In the second cut the replica is fed 0.4 uA from the reference, every amplifier tail comes from `iref`, and both the pull-up and the replica current flow into `cm`, so no zero-current state is self-consistent. An operating point with no start values and a supply ramp reach the same state at all five corners and codes 0, 15, 32 and 63.
+
+## Plain copy beside the filter
+With the plain-cell copy and the filter in one deck, every operating point of the gate-voltage search failed Newton, gmin and source stepping and took ngspice's transient fallback, about 20 s each, and compare ran for 9 minutes. The plain copy has no mismatch draw to keep, so it now runs in a second ngspice process (`benches/compare_plain.spice`) that takes the filter's corner frequency from the first. Its bias outputs sink from copies of the DAC's input diodes rather than floating.
 
 ## Pedestal from the replica alone spread too far
 A replica at one current density, used alone as V_rep, spread 63 mV or more against the cell's V_t across the five corners, twice the 30 mV that the step budget allows. The pedestal is taken near threshold and scaled by 7/6 with 22 unit currents added, which brings the spread to 26 mV.
+
+## DC gain from large-signal operating points
+The first `dc` testbench took the gain from three operating points at 0 and +-25 mV differential. Under mismatch at ss_cold several of those operating points converged only through ngspice's transient fallback, and four of 30 samples read -1.0 to -2.6 dB where the small-signal gain of the same sample is -0.13 dB. The gain is now the AC gain at 1 Hz around the zero-input operating point, which also gives the offset.
