@@ -12,10 +12,10 @@ XM1P d1n inp tail tail sg13_hv_pmos w=160u l=1.6u ng=16
 * matched to xm1p
 XM1N d1p inn tail tail sg13_hv_pmos w=160u l=1.6u ng=16
 
-* 25 uA, l=8u for first-stage gain, 160 um2 keeps its offset share under the pair's
-XML1 d1n cmfb vss vss sg13_hv_nmos w=20u l=8u ng=5
+* 25 uA, l=8u for first-stage gain, w/l=1.25 keeps gm low so its offset share stays under the pair's
+XML1 d1n cmfb vss vss sg13_hv_nmos w=10u l=8u ng=5
 * matched to xml1
-XML2 d1p cmfb vss vss sg13_hv_nmos w=20u l=8u ng=5
+XML2 d1p cmfb vss vss sg13_hv_nmos w=10u l=8u ng=5
 
 * 100 uA, gm near 1.1 mS sets the second pole above twice the unity-gain frequency
 XM2P outp d1n vss vss sg13_hv_nmos w=80u l=1u ng=8
@@ -56,15 +56,16 @@ XCSP outp cm cap_cmim w=12u l=12u
 * matched to xcsp
 XCSN outn cm cap_cmim w=12u l=12u
 
-* two reference units, 20 uA for the cmfb pair
-XMCT ctail ib vdd vdd sg13_hv_pmos w=16u l=2u ng=2
-* w/l=1.25 keeps gm low, so the cmfb loop crosses near 2 MHz below the cmfb gate pole
-XMC1 cmfb cm ctail ctail sg13_hv_pmos w=5u l=4u ng=1
+* four reference units, 40 uA for the cmfb pair
+XMCT ctail ib vdd vdd sg13_hv_pmos w=32u l=2u ng=4
+* gm near 0.3 mS, so a 1% error in the load currents moves the output common mode by
+* under 2 mV; the cells' conductance moves 0.46%/mV with the output common mode
+XMC1 cmfb cm ctail ctail sg13_hv_pmos w=48u l=2u ng=4
 * matched to xmc1, takes vcm on its gate only
-XMC2 cref vcm ctail ctail sg13_hv_pmos w=5u l=4u ng=1
-* 10 uA diode, two of the five load fingers so the loads carry 25 uA
-XMD1 cmfb cmfb vss vss sg13_hv_nmos w=8u l=8u ng=2
+XMC2 cref vcm ctail ctail sg13_hv_pmos w=48u l=2u ng=4
+* 20 uA diode, four of the five load fingers so the loads carry 25 uA
+XMD1 cmfb cmfb vss vss sg13_hv_nmos w=8u l=8u ng=4
 * matched to xmd1, balances the drain voltages of the cmfb pair
-XMD2 cref cref vss vss sg13_hv_nmos w=8u l=8u ng=2
+XMD2 cref cref vss vss sg13_hv_nmos w=8u l=8u ng=4
 
 .ends ota

@@ -25,3 +25,6 @@ A replica at one current density, used alone as V_rep, spread 63 mV or more agai
 
 ## DC gain from large-signal operating points
 The first `dc` testbench took the gain from three operating points at 0 and +-25 mV differential. Under mismatch at ss_cold several of those operating points converged only through ngspice's transient fallback, and four of 30 samples read -1.0 to -2.6 dB where the small-signal gain of the same sample is -0.13 dB. The gain is now the AC gain at 1 Hz around the zero-input operating point, which also gives the offset.
+
+## DC gain moved by the output common mode
+With the first OTA, 30 mismatch samples at tt gave DC gains from -0.02 to -0.36 dB, all negative. The cells of a gate node share one gate, so a cell whose ends sit lower than its partner's gets more gate drive. The input cell and the feedback cell on a node differ in common mode by half of the input-to-output common-mode difference, and the cell conductance moves 0.46%/mV with its gate drive at tt (V_ov near 0.22 V), so each millivolt of output common-mode error costs 0.02 dB of gain. The first CMFB amplifier had 40 uS of transconductance and returned a 1% load-current error only 5 mV from vcm, so the OTA alone settled its output common mode 4.9 mV low with a sigma of 6.5 mV over 30 samples. The CMFB pair now runs at 20 uA per side with w/l = 24 (about 0.3 mS), and the diode and loads have longer, narrower channels that keep the CMFB gate pole high. The OTA alone then settles 1.4 mV low with a sigma of 1.9 mV, and its differential offset sigma stays at 0.7 mV.
