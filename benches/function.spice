@@ -10,6 +10,7 @@ vinn2 tonen 0 dc 1.0 sin(1.0 -0.0625 3meg)
 
 .control
 save outp outn inp inn
+set past_range
 @search
 tran 5n 30u 0 5n
 let vout = v(outp) - v(outn)

@@ -150,9 +150,9 @@ def main():
                 print(line)
         if "Transient op started" in log:
             print("note: an operating point converged only through ngspice's transient fallback")
-        if "search failed" in log:
-            return 0
         found = figures(log)
+        if "search failed" in log and not found:
+            return 0
         if bench in AFTER:
             later = simulate(AFTER[bench], folder, found)
             for line in later.splitlines():

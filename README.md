@@ -72,7 +72,7 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | power | `benches/power.spice` | supply power at code 63 |
 | noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
 
-Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over four whole periods resampled to a uniform grid.
+Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over four whole periods resampled to a uniform grid.
 
 ## Use
 

@@ -28,3 +28,6 @@ The first `dc` testbench took the gain from three operating points at 0 and +-25
 
 ## DC gain moved by the output common mode
 With the first OTA, 30 mismatch samples at tt gave DC gains from -0.02 to -0.36 dB, all negative. The cells of a gate node share one gate, so a cell whose ends sit lower than its partner's gets more gate drive. The input cell and the feedback cell on a node differ in common mode by half of the input-to-output common-mode difference, and the cell conductance moves 0.46%/mV with its gate drive at tt (V_ov near 0.22 V), so each millivolt of output common-mode error costs 0.02 dB of gain. The first CMFB amplifier had 40 uS of transconductance and returned a 1% load-current error only 5 mV from vcm, so the OTA alone settled its output common mode 4.9 mV low with a sigma of 6.5 mV over 30 samples. The CMFB pair now runs at 20 uA per side with w/l = 24 (about 0.3 mS), and the diode and loads have longer, narrower channels that keep the CMFB gate pole high. The OTA alone then settles 1.4 mV low with a sigma of 1.9 mV, and its differential offset sigma stays at 0.7 mV.
+
+## Dead filter read as a testbench error
+With the pedestal cut, the filter passes nothing (-117 dB at 100 kHz), the search's corner measure found no -3 dB point and failed, and the `function` testbench stopped with an ngspice error. A testbench that crashes tells nothing about the circuit, so the planted fault was not a catch. The search now takes a response with no -3 dB point below 3 MHz as a corner above the range, and `function` goes on at the end of the range when the search fails. The dead filter then reports its 100 kHz gain and no rejection, and row function_tt fails.
