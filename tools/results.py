@@ -28,12 +28,13 @@ def figures(path):
     values = {}
     with open(path, newline="") as file:
         for record in csv.DictReader(file):
-            corner = record["where"].split("_sample")[0]
+            where = record["where"]
+            corner = where.split(",")[0].split(" sample")[0].strip()
             try:
                 number = float(record["value"])
             except ValueError:
-                continue
-            values.setdefault((record["row"], corner), []).append((number, record["netlist"]))
+                raise ValueError(f"{path}: row {record['row']} at {where} has the value '{record['value']}'") from None
+            values.setdefault((record["row"], corner), []).append((number, "sigma" in where))
     return values
 
 
@@ -61,7 +62,8 @@ def table(config, values):
             limit = f"{row['min']:g} to {row['max']:g}"
         else:
             limit = f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}"
-        wanted = row.get("corners", CORNERS)
+        # a sampled row without corners is run at typical alone
+        wanted = row.get("corners", ("tt",) if "samples" in row else CORNERS)
         cells, verdicts = [], []
         for corner in CORNERS:
             entries = values.get((row["name"], corner))
@@ -71,7 +73,10 @@ def table(config, values):
                 cells.append("not run")
                 verdicts.append(False)
             else:
-                value = worst(row, [number for number, _ in entries])
+                if len(entries) == 1 and entries[0][1]:
+                    value = entries[0][0]
+                else:
+                    value = worst(row, [number for number, _ in entries])
                 cells.append(f"{value:.3g}")
                 verdicts.append(met(row, value))
         status = "met" if verdicts and all(verdicts) else "not met"
@@ -89,7 +94,7 @@ def main():
     options = parser.parse_args()
     try:
         values = figures(options.values)
-    except (OSError, KeyError) as error:
+    except (OSError, KeyError, ValueError) as error:
         sys.exit(f"results: cannot read {options.values}: {error}")
     print(table(options.config, values))
 

@@ -19,7 +19,27 @@ The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MO
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (tag: schematic), with estimated wire loads, made by `signoff run signoff/orrery_tune.toml` of 2026-12-25 in CI on a clean clone of commit af4e757, and typed out by `tools/results.py`. A sampled row shows the worst of 30 mismatch samples, or the sigma where the row asks for it. The verdict of that run is SIGNOFF OPEN: every row is met except `model`, which has no testbench yet, and the stretch row `noise`, which is missed at ss_hot and ff_hot. Both are listed in `signoff/pending`. In the same run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` switched off) made row function_tt fail, as it must.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| thd | <= -55 dB | -77.1 | -78.4 | -72.8 | -69.4 | -72.5 | met |
+| thd_gain | >= 10 dB | 25 |  |  |  |  | met |
+| tune_error | <= 3.5 % | 0.811 | 0.549 | 0.485 | 1.81 | 0.315 | met |
+| tune_step | <= 7 % | 2.66 | 2.63 | 1.42 | 4.11 | 2.4 | met |
+| tune_monotonic | >= 0 % | 2.61 | 2.58 | 1.41 | 3.99 | 2.36 | met |
+| offset | <= 3 mV | 1.98 |  |  |  |  | met |
+| dc_gain | -0.3 to 0.3 dB | -0.12 | -0.124 | -0.106 | -0.145 | -0.147 | met |
+| power | <= 3 mW | 2.18 |  |  |  |  | met |
+| thd_stretch | <= -65 dB | -77.1 | -78.4 | -72.8 | -69.4 | -72.5 | met (stretch) |
+| noise | <= 60 uVrms | 54.5 | 46.2 | 65.2 | 47.8 | 66.7 | not met (stretch) |
+| function_tt | >= 35 dB | 40 |  |  |  |  | met |
+| function | >= 35 dB | 40 | 40 | 39.8 | 39.9 | 40 | met |
+| stability_dm | >= 50 deg | 74.2 | 75.8 | 71.2 | 75.3 | 70.4 | met |
+| stability_cm | >= 50 deg | 64.7 | 66.5 | 62.5 | 64.8 | 61 | met |
+| startup | <= 50 us | 1.99 | 3.73 | 1 | 3.14 | 1.04 | met |
+| model | <= 2 % | not run | not run | not run | not run | not run | not met |
+| stability_bias | >= 50 deg | 83.6 | 85.2 | 87.4 | 81.2 | 83.3 | met |
 
 ## Design
 

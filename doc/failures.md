@@ -27,7 +27,9 @@ A replica at one current density, used alone as V_rep, spread 63 mV or more agai
 The first `dc` testbench took the gain from three operating points at 0 and +-25 mV differential. Under mismatch at ss_cold several of those operating points converged only through ngspice's transient fallback, and four of 30 samples read -1.0 to -2.6 dB where the small-signal gain of the same sample is -0.13 dB. The gain is now the AC gain at 1 Hz around the zero-input operating point, which also gives the offset.
 
 ## DC gain moved by the output common mode
-With the first OTA, 30 mismatch samples at tt gave DC gains from -0.02 to -0.36 dB, all negative. The cells of a gate node share one gate, so a cell whose ends sit lower than its partner's gets more gate drive. The input cell and the feedback cell on a node differ in common mode by half of the input-to-output common-mode difference, and the cell conductance moves 0.46%/mV with its gate drive at tt (V_ov near 0.22 V), so each millivolt of output common-mode error costs 0.02 dB of gain. The first CMFB amplifier had 40 uS of transconductance and returned a 1% load-current error only 5 mV from vcm, so the OTA alone settled its output common mode 4.9 mV low with a sigma of 6.5 mV over 30 samples. The CMFB pair now runs at 20 uA per side with w/l = 24 (about 0.3 mS), and the diode and loads have longer, narrower channels that keep the CMFB gate pole high. The OTA alone then settles 1.4 mV low with a sigma of 1.9 mV, and its differential offset sigma stays at 0.7 mV.
+With the first OTA, the `dc` testbench at tt (`signoff sim`, schematic, 30 samples) gave DC gains from -0.36 to -0.02 dB, all negative. The cells of a gate node share one gate, so a cell whose ends sit lower than its partner's gets more gate drive. The input cell and the feedback cell on a node differ in common mode by half of the input-to-output common-mode difference, and at tt the cell conductance moves 0.46%/mV with its gate drive (V_ov near 0.22 V), so each millivolt of output common-mode error costs 0.02 dB of gain. Four samples rerun with the common modes printed showed exactly that: -16.2 mV gave -0.36 dB and +0.6 mV gave -0.02 dB.
+
+The first CMFB amplifier had 40 uS of transconductance, so a 1% error in the first stage's load currents moved the output common mode by 5 mV. An operating point of the OTA alone in unity gain, over 30 seeds (schematic, run outside the project), settled its output common mode 4.9 mV low with a sigma of 6.5 mV. The CMFB pair now runs at 20 uA per side with w/l = 24 (about 0.3 mS), and the diode and loads have longer, narrower channels that keep the CMFB gate pole high. The same OTA-alone run then gives 1.4 mV low with a sigma of 1.9 mV, with the differential offset sigma unchanged, and the `dc` testbench at tt gives -0.12 to +0.02 dB. The common-mode phase margin went from 66 to 65 deg at tt.
 
 ## Dead filter read as a testbench error
 With the pedestal cut, the filter passes nothing (-117 dB at 100 kHz), the search's corner measure found no -3 dB point and failed, and the `function` testbench stopped with an ngspice error. A testbench that crashes tells nothing about the circuit, so the planted fault was not a catch. The search now takes a response with no -3 dB point below 3 MHz as a corner above the range, and `function` goes on at the end of the range when the search fails. The dead filter then reports its 100 kHz gain and no rejection, and row function_tt fails.
