@@ -1,5 +1,5 @@
 CELLS := ota rarray tune_dac bias rarray_plain
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'

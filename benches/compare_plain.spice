@@ -43,6 +43,10 @@ while $count < 16
   set count = "$&next"
 end
 echo "search: plain gate $vg V, corner $f_plain Hz"
+let miss_pct = abs($f_plain - $target) / $target * 100
+if miss_pct > 1
+  echo "error: the plain copy reaches $f_plain Hz at the end of its gate range, not $target Hz"
+end
 
 * 1.0 Vppd at the output
 ac lin 1 20k 20k
@@ -54,5 +58,6 @@ tran 20n 250u 0 20n
 let plainout = v(outp) - v(outn)
 wrdata plain_record.txt plainout
 echo "figure plain_vg = $vg"
+echo "figure plain_corner_hz = $f_plain"
 .endc
 .end

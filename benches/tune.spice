@@ -8,8 +8,8 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn
 @search
 
-* output compliance at the nearest code: the worst output unit's V_sd less its
-* V_dsat and the 0.125 V signal peak that rides on its gate node
+* output compliance at the nearest code: the least V_sd less V_dsat of the first
+* unit of each output, less the 0.125 V signal peak that rides on its gate node
 op
 let margin = 10
 let room = v(xdut.xdac.pm00s) - v(xdut.m0) - abs(@n.xdut.xdac.xmpm00.nsg13_hv_pmos[vdss])

@@ -63,11 +63,13 @@ Every figure below is from the schematic (tag: schematic), with estimated wire l
 
 The leaf cells are xschem schematics. Each is typed out by `tools/schematic.py` from the hand-written SPICE subcircuit beside it (`cells/NAME.cir`), in which every device carries the reason for its size; `cells/rarray.cir` and `cells/tune_dac.cir` are themselves typed out by `cells/rarray.py` and `cells/tune_dac.py`, since they repeat one unit many times. The Makefile netlists the schematics with xschem into `build/`, and the sign-off compares the committed schematics with freshly typed ones. The SPICE top is hand-written and carries estimated wire loads, with the rule stated in the file.
 
-A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt. The gate node's pole is 648 kHz at tt.
+A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt, and the gate node's pole is 648 kHz at tt (schematic, from AC runs of the array made while the cell was sized; those decks are not kept in the repository).
 
 ### Cell comparison
 
 `make cells` runs `benches/cell_compare.spice` at tt, which sweeps one p/n pair of linearized cells and one of plain cells over +-0.5 V per cell and fits the cubic coefficient g3/g1 of each pair's differential current.
+
+The figures below are from `make cells` run on 2026-12-25 (schematic).
 
 | set-up | linearized (1/V^2) | plain (1/V^2) | ratio |
 |---|---|---|---|
