@@ -18,8 +18,9 @@ build/%.spice: cells/%.sch
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
 
-# the committed schematics are typed out from cells/*.cir; signoff compares them with these
-schematics: $(CELLS:%=build/schematics/%.sch)
+# these schematics are typed out from cells/*.cir; signoff compares them with the committed ones
+TYPED := rarray tune_dac rarray_plain
+schematics: $(TYPED:%=build/schematics/%.sch)
 
 build/schematics/%.sch: cells/%.cir tools/schematic.py
 	@mkdir -p build/schematics

@@ -33,3 +33,18 @@ The first CMFB amplifier had 40 uS of transconductance, so a 1% error in the fir
 
 ## Dead filter read as a testbench error
 With the pedestal cut, the filter passes nothing (-117 dB at 100 kHz), the search's corner measure found no -3 dB point and failed, and the `function` testbench stopped with an ngspice error. A testbench that crashes tells nothing about the circuit, so the planted fault was not a catch. The search now takes a response with no -3 dB point below 3 MHz as a corner above the range, and `function` goes on at the end of the range when the search fails. The dead filter then reports its 100 kHz gain and no rejection, and row function_tt fails.
+
+## Pedestal amplifier in triode at ss_hot
+The pedestal amplifier's output device `XMpa2` drives the gate of the pedestal converter `XMp`, so its drain sits one V_sg of `XMp` and the degeneration drop below vdd, while its source sits one V_gs below the replica gate (near 2.0 V). With the bodies of `XMp` and its copy `XMp2` at vdd, the `tune` testbench at ss_hot (code 48) found `XMpa2` at V_ds 0.146 V against V_dsat 0.154 V, and at ss_cold 12 mV from triode. The little loop gain left let `p_top` settle 6.5 mV from `rep_g` at ss_hot.
+
+The bodies of `XMp` and `XMp2` now sit on their sources. Their sources are about 0.5 V below vdd, so the threshold falls by 0.20 to 0.22 V and `p_gate` rises by as much. The copy carries the same connection so that the two still match. `p_top` now settles within 3.3 mV of `rep_g`, and the pedestal current rises by 0.1% at tt, which moved the nearest code's corner frequency at tt from 302.4 to 303.5 kHz and the nearest code by one at ss_cold, ss_hot and ff_cold. The `tune` testbench prints the least saturation margin (V_ds less V_dsat) of the block's amplifiers and converters as bias_margin_mv and names the device in its log.
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 211.8 mV (XMsn2) | 211.7 mV (XMsn2) |
+| ss_cold | 12.5 mV (XMpa2) | 93.8 mV (XMsn2) |
+| ss_hot | -8.1 mV (XMpa2) | 204.4 mV (XMp) |
+| ff_cold | 233.0 mV (XMsn2) | 233.0 mV (XMsn2) |
+| ff_hot | 336.1 mV (XMpt) | 336.7 mV (XMpt) |
+
+`XMpa2` itself keeps at least 227 mV at every corner, also with the supply at the other end of its range. The least margin after the change is that of the vcm copy's mirror output `XMsn2` at ss_cold, which the change does not touch.
