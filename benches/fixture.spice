@@ -1,12 +1,10 @@
 * orrery-tune bench fixture
 
-* supply, reference current and common-mode reference
+* supply and reference current
 * start is the supply's share at time zero; the start-up bench sets it to 0
 .param start=1 ramp=10u
 vsup vdd 0 dc {vdd} pwl(0 {vdd*start} {ramp} {vdd})
 iiref vdd iref 10u
-vcmref vcmsource 0 1.0
-rcmref vcmsource vcm 1k
 
 * code pins, driven at VDD CMOS levels through 1 kohm
 .param code=32
@@ -29,7 +27,7 @@ rinn inns inn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 orrery_tune
+xdut vdd 0 inp inn outp outn iref d0 d1 d2 d3 d4 d5 orrery_tune
 
 * The operating point can fail from a cold guess at some codes, so start it near
 * the signal common mode, the OTA bias diodes and a typical gate node.

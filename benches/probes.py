@@ -117,7 +117,7 @@ def write(netlist, folder):
     parameters = " ".join(f"{loop[2]}=0 {loop[3]}=0" for loop in loops())
     parts = [f"* loop breaks, written by benches/probes.py", f".param {parameters}"]
     parts += [split(cells, cell, nets) for cell, nets in SPLITS.items() if nets]
-    parts += [integrators(), top()]
+    parts += [integrators(), (ROOT / "spice" / "cm_sense.spice").read_text(), top()]
     path = pathlib.Path(folder) / "probes.spice"
     path.write_text("\n\n".join(parts) + "\n")
     return path

@@ -91,17 +91,22 @@ def figures(log):
     return found
 
 
-def distortion(folder, name, frequency):
+def distortion(folder, name, frequency, periods=4):
     time, value = thd.read(folder / name)
-    return thd.distortion(time, value, frequency)
+    return thd.distortion(time, value, frequency, periods)
 
 
 def post_thd(folder, found):
-    result = distortion(folder, "thd_record.txt", 20e3)
+    # three periods after 20 us gave the same figures within 1e-6 dB as four after 50 us
+    result = distortion(folder, "thd_record.txt", 20e3, periods=3)
     found.update({key: result[key] for key in ("thd_db", "hd2_db", "hd3_db")})
     found["amplitude_vppd"] = 2 * result["amplitude"]
-    floor = distortion(folder, "floor_record.txt", 20e3)
+    floor = distortion(folder, "floor_record.txt", 20e3, periods=3)
     found["floor_db"] = floor["thd_db"]
+    # common-mode tones at the signal frequency, which the cells' body effect turns into HD2
+    for node in ("ocm", "x1cm"):
+        time, common = thd.read(folder / f"{node}_record.txt")
+        found[f"{node}_mv"] = 1e3 * thd.tone(time, common, 20e3, time[-1] - 3 / 20e3, time[-1])
 
 
 def post_compare(folder, found):

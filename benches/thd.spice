@@ -11,7 +11,7 @@ xrfloor floorin floorout 0 rppd w=2u l=384u b=0
 xcfloor floorout 0 cap_cmim w=40.82u l=40.82u
 
 .control
-save outp outn floorout
+save outp outn floorout xdut.x1p xdut.x1n
 @search
 
 * input level for 1.0 Vppd at the output
@@ -21,9 +21,13 @@ let amplitude = 0.25 / gain
 alterparam amp = $&amplitude
 reset
 
-tran 20n 250u 0 20n
+tran 20n 170u 0 20n
 let vout = v(outp) - v(outn)
 wrdata thd_record.txt vout
+let ocm = (v(outp) + v(outn)) / 2
+wrdata ocm_record.txt ocm
+let x1cm = (v(xdut.x1p) + v(xdut.x1n)) / 2
+wrdata x1cm_record.txt x1cm
 wrdata floor_record.txt v(floorout)
 echo "figure code = $nearest"
 .endc

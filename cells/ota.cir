@@ -35,22 +35,72 @@ XRZN d1p zn vss rppd w=1u l=8u b=0
 * matched to xccp
 XCCN zn outn cap_cmim w=36u l=36u
 
-* one of four straight 85 um segments, 1.1 Mohm from outp to cm
-XRS1P outp sp1 vss rhigh w=0.5u l=85u b=0
-* second segment
-XRS2P sp1 sp2 vss rhigh w=0.5u l=85u b=0
-* third segment
-XRS3P sp2 sp3 vss rhigh w=0.5u l=85u b=0
-* fourth segment
-XRS4P sp3 cm vss rhigh w=0.5u l=85u b=0
-* one of four straight 85 um segments, 1.1 Mohm from outn to cm
-XRS1N outn sn1 vss rhigh w=0.5u l=85u b=0
-* second segment
-XRS2N sn1 sn2 vss rhigh w=0.5u l=85u b=0
-* third segment
-XRS3N sn2 sn3 vss rhigh w=0.5u l=85u b=0
-* fourth segment
-XRS4N sn3 cm vss rhigh w=0.5u l=85u b=0
+* one of sixteen 2 um wide segments, 0.93 Mohm from outp to cm; wide and many,
+* so their mismatch leaves under 0.2% of the output swing on the common mode
+XRS1P outp sp1 vss rhigh w=2u l=85u b=0
+* next segment
+XRS2P sp1 sp2 vss rhigh w=2u l=85u b=0
+* next segment
+XRS3P sp2 sp3 vss rhigh w=2u l=85u b=0
+* next segment
+XRS4P sp3 sp4 vss rhigh w=2u l=85u b=0
+* next segment
+XRS5P sp4 sp5 vss rhigh w=2u l=85u b=0
+* next segment
+XRS6P sp5 sp6 vss rhigh w=2u l=85u b=0
+* next segment
+XRS7P sp6 sp7 vss rhigh w=2u l=85u b=0
+* next segment
+XRS8P sp7 sp8 vss rhigh w=2u l=85u b=0
+* next segment
+XRS9P sp8 sp9 vss rhigh w=2u l=85u b=0
+* next segment
+XRS10P sp9 sp10 vss rhigh w=2u l=85u b=0
+* next segment
+XRS11P sp10 sp11 vss rhigh w=2u l=85u b=0
+* next segment
+XRS12P sp11 sp12 vss rhigh w=2u l=85u b=0
+* next segment
+XRS13P sp12 sp13 vss rhigh w=2u l=85u b=0
+* next segment
+XRS14P sp13 sp14 vss rhigh w=2u l=85u b=0
+* next segment
+XRS15P sp14 sp15 vss rhigh w=2u l=85u b=0
+* next segment
+XRS16P sp15 cm vss rhigh w=2u l=85u b=0
+* one of sixteen 2 um wide segments, 0.93 Mohm from outn to cm; wide and many,
+* so their mismatch leaves under 0.2% of the output swing on the common mode
+XRS1N outn sn1 vss rhigh w=2u l=85u b=0
+* next segment
+XRS2N sn1 sn2 vss rhigh w=2u l=85u b=0
+* next segment
+XRS3N sn2 sn3 vss rhigh w=2u l=85u b=0
+* next segment
+XRS4N sn3 sn4 vss rhigh w=2u l=85u b=0
+* next segment
+XRS5N sn4 sn5 vss rhigh w=2u l=85u b=0
+* next segment
+XRS6N sn5 sn6 vss rhigh w=2u l=85u b=0
+* next segment
+XRS7N sn6 sn7 vss rhigh w=2u l=85u b=0
+* next segment
+XRS8N sn7 sn8 vss rhigh w=2u l=85u b=0
+* next segment
+XRS9N sn8 sn9 vss rhigh w=2u l=85u b=0
+* next segment
+XRS10N sn9 sn10 vss rhigh w=2u l=85u b=0
+* next segment
+XRS11N sn10 sn11 vss rhigh w=2u l=85u b=0
+* next segment
+XRS12N sn11 sn12 vss rhigh w=2u l=85u b=0
+* next segment
+XRS13N sn12 sn13 vss rhigh w=2u l=85u b=0
+* next segment
+XRS14N sn13 sn14 vss rhigh w=2u l=85u b=0
+* next segment
+XRS15N sn14 sn15 vss rhigh w=2u l=85u b=0
+* next segment
+XRS16N sn15 cm vss rhigh w=2u l=85u b=0
 * 0.2 pF bypass puts the sense zero on the pole of the rhigh and the cmfb gate
 XCSP outp cm cap_cmim w=12u l=12u
 * matched to xcsp

@@ -7,12 +7,18 @@
 * of bottom plate to the OTA output it faces.
 
 .include integrators.spice
+.include cm_sense.spice
 
-.subckt orrery_tune vdd vss inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5
+.subckt orrery_tune vdd vss inp inn outp outn iref d0 d1 d2 d3 d4 d5
 
-xbias vdd vss iref vcm ib1 ib2 iu iped bias
+* The OTAs and the replica take their common-mode reference from the input, so
+* every cell's ends share one common mode and the DC gain holds when the driver's
+* common mode moves.
+xsense inp inn vci vss cm_sense
+
+xbias vdd vss iref vci ib1 ib2 iu iped bias
 xdac vdd vss iu iped d0 d1 d2 d3 d4 d5 m0 m1 m2 m3 x1p x1n x2p x2n tune_dac
-xcore vdd vss x1p x1n y1p y1n x2p x2n outp outn vcm ib1 ib2 integrators
+xcore vdd vss x1p x1n y1p y1n x2p x2n outp outn vci ib1 ib2 integrators
 
 * cells: input and crossed feedback on m0 and m1, damping and second input on m2 and m3
 xcells inp outp inn outn y1p y1p y1n y1n
@@ -26,5 +32,6 @@ cwm2 m2 vss 30f
 cwm3 m3 vss 30f
 cwiu iu vss 20f
 cwiped iped vss 20f
+cwvci vci vss 20f
 
 .ends
