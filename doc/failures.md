@@ -41,10 +41,10 @@ The bodies of `XMp` and `XMp2` now sit on their sources. Their sources are about
 
 | Corner | Before | After |
 |---|---|---|
-| tt | 211.8 mV (XMsn2) | 211.7 mV (XMsn2) |
-| ss_cold | 12.5 mV (XMpa2) | 93.8 mV (XMsn2) |
-| ss_hot | -8.1 mV (XMpa2) | 204.4 mV (XMp) |
-| ff_cold | 233.0 mV (XMsn2) | 233.0 mV (XMsn2) |
-| ff_hot | 336.1 mV (XMpt) | 336.7 mV (XMpt) |
+| tt | 211.8 mV (XMsn2) | 211.9 mV (XMsn2) |
+| ss_cold | 12.5 mV (XMpa2) | 93.9 mV (XMsn2) |
+| ss_hot | -8.1 mV (XMpa2) | 204.1 mV (XMp) |
+| ff_cold | 233.0 mV (XMsn2) | 233.1 mV (XMsn2) |
+| ff_hot | 336.1 mV (XMpt) | 336.8 mV (XMpt) |
 
-`XMpa2` itself keeps at least 227 mV at every corner, also with the supply at the other end of its range. The least margin after the change is that of the vcm copy's mirror output `XMsn2` at ss_cold, which the change does not touch.
+`XMpa2` itself keeps at least 227 mV at every corner, also with the supply at the other end of its range (operating points of the filter at code 24 with the supply at 3.0 and 3.6 V, run outside the project). The least margin after the change is that of the vcm copy's mirror output `XMsn2` at ss_cold, which the change does not touch. The phase margin of the bias block's loops at tt went from 83.6 to 80.6 deg.
