@@ -42,5 +42,24 @@ cells: netlists
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
 	cd build/cells && ngspice -b cell_compare.spice | tee cell_compare.log | grep -E '^cubic_'
 
+# layout: Magic reads a .mag left from an earlier run instead of drawing the
+# cell again, so every run starts in an empty folder
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/rarray.gds
+
+build/layout/rarray.gds: layout/rarray.tcl layout/fix_gds.py
+	rm -rf build/layout/magic
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rarray.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^rarray size' build/layout/magic/magic.log || { echo "magic wrote no rarray"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/magic/rarray.gds $@
+
+layout-png: build/layout/rarray.gds
+	$(PYTHON_EXE) layout/png.py $< doc/rarray_layout.png
+
 clean:
 	rm -rf build
