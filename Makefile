@@ -49,6 +49,8 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
+all: layout
+
 layout: build/layout/rarray.gds
 
 build/layout/rarray.gds: layout/rarray.tcl layout/fix_gds.py

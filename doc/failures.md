@@ -33,3 +33,12 @@ The first CMFB amplifier had 40 uS of transconductance, so a 1% error in the fir
 
 ## Dead filter read as a testbench error
 With the pedestal cut, the filter passes nothing (-117 dB at 100 kHz), the search's corner measure found no -3 dB point and failed, and the `function` testbench stopped with an ngspice error. A testbench that crashes tells nothing about the circuit, so the planted fault was not a catch. The search now takes a response with no -3 dB point below 3 MHz as a corner above the range, and `function` goes on at the end of the range when the search fails. The dead filter then reports its 100 kHz gain and no rejection, and row function_tt fails.
+
+## Array substrate read as untied
+The first GDS of the drawn array failed LVS with every device body on a net called `untied_substrate` and port vss on a net of its own, and DRC reported Pin.e on the vss pin. The pin was a 0.2 um square on the tie ring, whose Metal1 is 0.16 um wide, so the label did not attach to the ring. Every port of `layout/rarray.tcl` is now a point label on its wire, and LVS matches 144 devices and 21 ports.
+
+## Ratio testbench lost its figures between analyses
+The first `ratio` testbench computed the conductances after the DC step and printed them after the four AC runs, and every run stopped with `RHS invalid` errors. Each ngspice analysis opens a new plot, and the vectors of the earlier ones are out of reach there. The figures are now carried in control variables, and the pole measures start from -1 so that a measure that fails leaves a value that the testbench refuses.
+
+## Array testbench without a supply
+signoff refused the first `ratio` deck because it never used `{vdd}`, which the corners of row cell_ratio set. The tuning current of the filter comes from the DAC's PMOS sources on vdd, so the testbench now feeds its four gate node currents from a vdd source and prints the headroom left above the highest gate node.
