@@ -2,7 +2,8 @@ orrery-tune resistor array, cell ratio and gate node pole
 * Each gate node sees its input (or damping) cell against its feedback (or second
 * integrator) cell. At DC the filter's output follows its input, so the two far
 * ends share one source here and the near ends sit on the summing node at vcm.
-.param vcm=1.0 itune=4.8u step=10m
+* 4.8 uA into four 1 Mohm legs sets V_c near 1.2 V, the cells near 50 kohm at tt
+.param vcm=1.0 itune=4.8u
 
 xdut drive drive drive drive drive drive drive drive
 + b0 b1 b2 b3 b4 b5 b6 b7 m0 m1 m2 m3 0 rarray
