@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the filter was built, with its cause and the fix. Every figure here is from the schematic with estimated wire loads, from single testbenches run with `signoff sim` at one corner, from `make cells`, or from block runs made while sizing (named where they are not kept in the repository), all on 2026-12-25. None is from an extracted layout or the model.
+Each entry is a failure met while the filter was built, with its cause and the fix. Every figure in the entries on the filter is from the schematic with estimated wire loads, from single testbenches run with `signoff sim` at one corner, from `make cells`, or from block runs made while sizing (named where they are not kept in the repository), all on 2026-12-25. The last three entries, on the drawn resistor array, come from its layout through `signoff run` and `signoff sim` on `signoff/rarray.toml`. None is from the model.
 
 ## Search lost at code 32 (AC operating point)
 The first whole-filter function run reported `AC operating point failed` at code 32, the first code of the search, and the search went on with an empty corner frequency. The operating point had started from all nodes at zero, where the OTA bias diodes and the CMFB loops have several solutions to wander through. The fixture now sets `.nodeset` on the summing nodes, the OTA outputs, the OTA bias diodes and the gate nodes, and the bench driver fails on any `failed!` measure or failed operating point, so a lost point stops the run.
