@@ -18,12 +18,16 @@ build/%.spice: cells/%.sch
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
 
-# the committed schematics are typed out from cells/*.cir; signoff compares them with these
-schematics: $(CELLS:%=build/schematics/%.sch)
+# the regular cells' schematics are typed out by their own scripts; signoff compares them with these
+schematics: build/schematics/rarray.sch build/schematics/rarray_plain.sch build/schematics/tune_dac.sch
 
-build/schematics/%.sch: cells/%.cir tools/schematic.py
+build/schematics/rarray.sch build/schematics/rarray_plain.sch &: cells/rarray.py cells/sheet.py
 	@mkdir -p build/schematics
-	$(PYTHON) tools/schematic.py $< $@
+	$(PYTHON) cells/rarray.py build/schematics
+
+build/schematics/tune_dac.sch: cells/tune_dac.py cells/sheet.py
+	@mkdir -p build/schematics
+	$(PYTHON) cells/tune_dac.py build/schematics
 
 sim: netlists
 	signoff sim $(CONFIG) compare --corner tt

@@ -47,10 +47,10 @@ Every figure below is from the schematic (tag: schematic), with estimated wire l
 |---|---|---|
 | orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd vss inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 |
 | ota | `cells/ota.cir`, schematic `cells/ota.sch` | vdd vss inp inn outp outn vcm ib |
-| rarray | `cells/rarray.cir`, schematic `cells/rarray.sch` | a0..a7 b0..b7 m0..m3 vss |
-| tune_dac | `cells/tune_dac.cir`, schematic `cells/tune_dac.sch` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
+| rarray | schematic `cells/rarray.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 m0..m3 vss |
+| tune_dac | schematic `cells/tune_dac.sch`, typed out by `cells/tune_dac.py` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
 | bias | `cells/bias.cir`, schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped |
-| rarray_plain | `cells/rarray_plain.cir`, schematic `cells/rarray_plain.sch` | a0..a7 b0..b7 vg vss |
+| rarray_plain | schematic `cells/rarray_plain.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 vg vss |
 | orrery_tune_plain | `benches/orrery_tune_plain.spice` | vdd vss inp inn outp outn vcm iref vg |
 
 | pin | use |
@@ -61,7 +61,7 @@ Every figure below is from the schematic (tag: schematic), with estimated wire l
 | inp, inn | input, common mode 1.0 V |
 | outp, outn | low-pass output, drives the ADC's 2 pF per side |
 
-The leaf cells are xschem schematics. Each is typed out by `tools/schematic.py` from the hand-written SPICE subcircuit beside it (`cells/NAME.cir`), in which every device carries the reason for its size; `cells/rarray.cir` and `cells/tune_dac.cir` are themselves typed out by `cells/rarray.py` and `cells/tune_dac.py`, since they repeat one unit many times. The Makefile netlists the schematics with xschem into `build/`, and the sign-off compares the committed schematics with freshly typed ones. The SPICE top is hand-written and carries estimated wire loads, with the rule stated in the file.
+The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are netlisted as committed. The SPICE top is hand-written and carries estimated wire loads, with the rule stated in the file.
 
 A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt, and the gate node's pole is 648 kHz at tt (schematic, from AC runs of the array made while the cell was sized; those decks are not kept in the repository).
 
