@@ -6,7 +6,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings rules clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ cells: netlists
 	cp build/rarray.spice build/rarray_plain.spice benches/cell_compare.spice build/cells/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
 	cd build/cells && ngspice -b cell_compare.spice | tee cell_compare.log | grep -E '^cubic_'
+
+# LU.b and the wide-metal spaces, measured by the project's own script
+rules:
+	$(PYTHON_EXE) tools/rules.py build/layout/rarray.gds
 
 clean:
 	rm -rf build

@@ -96,11 +96,27 @@ The architecture splits each cell into two series halves if the ratio is under 3
 
 Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over four whole periods resampled to a uniform grid.
 
+### Layout rules
+
+`tools/rules.py` measures two of the kit's rules on a GDS with one top cell, and `make rules` runs it on `build/layout/rarray.gds`. It needs `$PYTHON_EXE`, a Python with the klayout module.
+
+| rule | figure | limit |
+|---|---|---|
+| LU.b | largest distance from any point of N+ Activ outside NWell to the nearest substrate tie | at most 20 um |
+| M1.e | least space beside a Metal1 line wider than 0.3 um, over a parallel run above 1 um | at least 0.22 um |
+| Mn.e | least space beside a Metal2 to Metal5 line wider than 0.39 um, over a run above 1 um | at least 0.24 um |
+| Mn.f | least space beside a Metal2 to Metal5 line wider than 10 um, over a run above 10 um | at least 0.6 um |
+| TM2.bR | least space beside a TopMetal2 line wider than 5 um, over a run above 50 um | at least 5 um |
+
+The layers are formed as in the kit's KLayout deck. N+ is Activ outside pSD and nSD block, a substrate tie is Activ under pSD in the p-well (the deck asks for no contact), and the p-well is the layout's extent outside NWell and PWell block. The deck flags only N+ shapes that lie wholly beyond 20 um, whereas the script holds every point of N+ to it. The deck's wide-metal checks also miss the space between two lines that are both wide, which the script measures.
+
+The script prints each rule's worst figure and its location. It exits 1 on a violation, and 2 on a missing or unreadable GDS, on one without Activ or without any of the metals, and on one with several top cells. Its tests (`tests/test_rules.py`) run on small layouts that `tests/cases/rules_cases.py` writes into a temporary folder.
+
 ## Use
 
-The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests).
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module.
 
     make sim     # the whole filter at tt: its tuned corner, THD, and the plain copy's THD
     make test    # unit tests, then signoff run on signoff/orrery_tune.toml
 
-`make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`.
+`make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`. `make rules` measures the layout rules on `build/layout/rarray.gds` and fails when that file is missing.
