@@ -118,6 +118,9 @@ def switches(sheet, bit, x, y):
 
 
 def bit_sources(sheet, bits, y):
+    if 0 in bits:
+        sheet.text("Ms steers the bit into the sum when d is high, and Mx dumps it to vss when d is low. "
+                   "Mip and Min make dn from d.", -420, y + 190, width=60)
     x = 0
     for bit in bits:
         units = 2 ** bit
