@@ -6,7 +6,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings rules clean
 
 all: netlists
 
@@ -18,13 +18,16 @@ build/%.spice: cells/%.sch
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
 
-# these schematics are typed out from cells/*.cir; signoff compares them with the committed ones
-TYPED := rarray tune_dac rarray_plain
-schematics: $(TYPED:%=build/schematics/%.sch)
+# the regular cells' schematics are typed out by their own scripts; signoff compares them with these
+schematics: build/schematics/rarray.sch build/schematics/rarray_plain.sch build/schematics/tune_dac.sch
 
-build/schematics/%.sch: cells/%.cir tools/schematic.py
+build/schematics/rarray.sch build/schematics/rarray_plain.sch &: cells/rarray.py cells/sheet.py
 	@mkdir -p build/schematics
-	$(PYTHON) tools/schematic.py $< $@
+	$(PYTHON) cells/rarray.py build/schematics
+
+build/schematics/tune_dac.sch: cells/tune_dac.py cells/sheet.py
+	@mkdir -p build/schematics
+	$(PYTHON) cells/tune_dac.py build/schematics
 
 sim: netlists
 	signoff sim $(CONFIG) compare --corner tt
@@ -32,16 +35,45 @@ sim: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# both configurations run even when the first fails, so one CI run shows every verdict
+signoff: netlists layout
+	status=0; \
+	signoff run signoff/rarray.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
-test: unit signoff
+test: unit rules signoff
 
 cells: netlists
 	@mkdir -p build/cells
 	cp build/rarray.spice build/rarray_plain.spice benches/cell_compare.spice build/cells/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
 	cd build/cells && ngspice -b cell_compare.spice | tee cell_compare.log | grep -E '^cubic_'
+
+# layout: Magic reads a .mag left from an earlier run instead of drawing the
+# cell again, so every run starts in an empty folder
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+all: layout
+
+layout: build/layout/rarray.gds
+
+build/layout/rarray.gds: layout/rarray.tcl layout/fix_gds.py
+	rm -rf build/layout/magic
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rarray.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^rarray size' build/layout/magic/magic.log || { echo "magic wrote no rarray"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/magic/rarray.gds $@
+
+layout-png: build/layout/rarray.gds
+	$(PYTHON_EXE) layout/png.py $< doc/rarray_layout.png
+
+# LU.b and the wide-metal spaces, measured by the project's own script
+rules: build/layout/rarray.gds
+	$(PYTHON_EXE) tools/rules.py build/layout/rarray.gds
 
 clean:
 	rm -rf build
