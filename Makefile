@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CELLS := ota rarray tune_dac bias rarray_plain
 PDK := ihp-sg13g2
 export PDK
@@ -6,7 +8,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings rules clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules clean
 
 all: netlists
 
@@ -74,6 +76,21 @@ layout-png: build/layout/rarray.gds
 # LU.b and the wide-metal spaces, measured by the project's own script
 rules: build/layout/rarray.gds
 	$(PYTHON_EXE) tools/rules.py build/layout/rarray.gds
+
+# longer runs outside CI; each writes its log into build/ and its folder of runs
+JOBS ?= 6
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS := ff_hot_low,ss_cold_swapped,ss_hot_swapped,ff_cold_swapped,ff_hot_swapped
+
+crossings: netlists layout
+	signoff sim make/extra.toml stability startup dnl tune thd --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim make/rarray_extra.toml ratio --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings_rarray 2>&1 | tee build/crossings_rarray.log
+
+tune-mismatch: netlists layout
+	signoff sim make/extra.toml tune dnl --corner tt,ff_cold --samples 30 -j $(JOBS) --out build/tune-mismatch 2>&1 | tee build/tune-mismatch.log
+
+thd-mismatch: netlists layout
+	signoff sim $(CONFIG) thd --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/thd-mismatch 2>&1 | tee build/thd-mismatch.log
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 * orrery-tune filter top
 
 * Wire loads: each net that joins two blocks carries 20 fF to vss, about 100 um of
-* Metal2 at 0.2 fF/um, until the layout replaces the estimate. A gate node of the
-* array carries 10 fF more, since the DAC output reaches it from the block's edge.
+* Metal2 at 0.2 fF/um, until the layout replaces the estimate. The wiring inside the
+* drawn array comes from its extraction.
 * Each 2.5 pF cap_cmim unit has its top plate on the summing node and adds 30 fF
 * of bottom plate to the OTA output it faces.
 
@@ -26,10 +26,10 @@ xcells inp outp inn outn y1p y1p y1n y1n
 + m0 m1 m2 m3 vss rarray
 
 * wire loads
-cwm0 m0 vss 30f
-cwm1 m1 vss 30f
-cwm2 m2 vss 30f
-cwm3 m3 vss 30f
+cwm0 m0 vss 20f
+cwm1 m1 vss 20f
+cwm2 m2 vss 20f
+cwm3 m3 vss 20f
 cwiu iu vss 20f
 cwiped iped vss 20f
 cwvci vci vss 20f
