@@ -92,3 +92,75 @@ that covers it. A second reading of the plan added B1.
      - The ``stability`` bench breaks each bias loop in place at every corner,
        and the project row stability_bias holds the worst margin to 50 deg.
      - row stability_bias
+
+Review of the built filter
+--------------------------
+
+The built netlists were read against the specification, each finding shown by a
+short simulation. The rows below give the failing case, the fix taken into the
+circuit, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The DC gain followed the input common mode at 0.020 dB/mV (tt, code 23,
+       +0.35 dB at 0.98 V and -0.45 dB at 1.02 V). An input cell and the
+       feedback cell on its gate node saw overdrives tilted by half of the
+       input-to-output common-mode difference, and the ``dc`` testbench drove
+       the inputs at exactly 1.0 V.
+     - dc_gain fails in use, unseen
+     - The OTAs and the bias block's replica take their common-mode reference
+       from the input, sensed by two strings of sixteen 2 um by 85 um rhigh
+       segments (``spice/cm_sense.spice``), so every cell's ends share one
+       common mode. The vcm pin is gone. At tt the gain is -0.047 dB at both
+       0.975 and 1.025 V.
+     - ``dc_range`` testbench, row dc_gain_range, five corners with five
+       samples each
+   * - D2
+     - Under mismatch THD failed at ff_cold on four of ten fixed seeds (worst
+       -50.3 dB, HD2). A common-mode tone at the signal frequency on the
+       outputs (1.2 to 1.4 mV), left by the mismatch of OTA2's common-mode
+       sense strings (four 0.5 um wide segments per side), modulated the
+       feedback cells' conductance through the body effect.
+     - thd fails on about four parts in ten at ff_cold
+     - The sense strings are sixteen 2 um wide segments per side, which cut
+       the output tone to 0.15 mV or less over ten samples. A second path
+       remains: the cells' own mismatch turns the differential signal into a
+       common-mode tone at the summing nodes x1 (up to 1.8 mV), which the
+       same body effect turns into HD2. It is listed in ``doc/failures.md``
+       and measured by ``make thd-mismatch``.
+     - row thd_mismatch (ten samples at ff_cold); the ``thd`` testbench
+       prints ocm_mv and x1cm_mv; ``make thd-mismatch``
+   * - D3
+     - The pedestal amplifier's ``XMpa2`` sat in triode at ss_hot (V_ds
+       0.146 V against V_dsat 0.154 V), so ``p_top`` settled 6.5 mV from
+       ``rep_g``.
+     - tuning margin
+     - The bodies of the pedestal converter ``XMp`` and its copy ``XMp2`` sit
+       on their sources, which lifts ``p_gate`` by 0.2 V. ``XMpa2`` keeps at
+       least 227 mV at every corner.
+     - the ``tune`` testbench prints bias_margin_mv; row bias_saturation
+   * - D4
+     - Every leaf schematic was typed from SPICE by a general writer that
+       placed each device on a grid with a label on each pin, which nobody
+       could read as a circuit.
+     - views
+     - ``cells/ota.sch`` and ``cells/bias.sch`` are drawn and are the source.
+       ``cells/rarray.py`` and ``cells/tune_dac.py`` type out the regular
+       cells as rows of wired units. The general writer is removed.
+     - netgen on each cell's netlist before and after (circuits match, apart
+       from the D3 bodies); the tt figures of ``tune`` and ``function``
+       unchanged; ``[[rebuilt]]`` in ``signoff/orrery_tune.toml``
+   * - D5
+     - The gate-node pole quoted in the documents came from decks that were
+       not kept.
+     - traceability
+     - The array's own testbench prints it on the extracted layout.
+     - the ``ratio`` testbench in ``signoff/rarray.toml`` (pole_khz)

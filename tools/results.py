@@ -35,6 +35,7 @@ def figures(path):
             except ValueError:
                 raise ValueError(f"{path}: row {record['row']} at {where} has the value '{record['value']}'") from None
             values.setdefault((record["row"], corner), []).append((number, "sigma" in where))
+            values.setdefault((record["row"], "netlist"), set()).add(record.get("netlist") or "unknown")
     return values
 
 
@@ -55,8 +56,8 @@ def met(row, value):
 
 
 def table(config, values):
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | netlist | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
         if "min" in row and "max" in row:
             limit = f"{row['min']:g} to {row['max']:g}"
@@ -83,7 +84,8 @@ def table(config, values):
         if row.get("stretch"):
             status += " (stretch)"
         unit = f" {row['unit']}" if row.get("unit") else ""
-        lines.append(f"| {row['name']} | {limit}{unit} | " + " | ".join(cells) + f" | {status} |")
+        netlist = ", ".join(sorted(values.get((row["name"], "netlist"), ())))
+        lines.append(f"| {row['name']} | {limit}{unit} | " + " | ".join(cells) + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
 

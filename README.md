@@ -45,25 +45,37 @@ Every figure below is from the schematic (tag: schematic), with estimated wire l
 
 | block | file | ports |
 |---|---|---|
-| orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd vss inp inn outp outn vcm iref d0 d1 d2 d3 d4 d5 |
-| ota | `cells/ota.cir`, schematic `cells/ota.sch` | vdd vss inp inn outp outn vcm ib |
+| orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd vss inp inn outp outn iref d0 d1 d2 d3 d4 d5 |
+| cm_sense | `spice/cm_sense.spice` | inp inn vci vss |
+| ota | schematic `cells/ota.sch` | vdd vss inp inn outp outn vcm ib |
 | rarray | schematic `cells/rarray.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 m0..m3 vss |
 | tune_dac | schematic `cells/tune_dac.sch`, typed out by `cells/tune_dac.py` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
-| bias | `cells/bias.cir`, schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped |
+| bias | schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped |
 | rarray_plain | schematic `cells/rarray_plain.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 vg vss |
 | orrery_tune_plain | `benches/orrery_tune_plain.spice` | vdd vss inp inn outp outn vcm iref vg |
 
 | pin | use |
 |---|---|
 | iref | 10 uA reference current into the pin |
-| vcm | 1.0 V common-mode reference, gate loads only |
 | d0..d5 | static code at VDD CMOS levels, d0 the LSB |
-| inp, inn | input, common mode 1.0 V |
+| inp, inn | input, common mode 0.975 to 1.025 V, which the outputs follow |
 | outp, outn | low-pass output, drives the ADC's 2 pF per side |
 
-The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are netlisted as committed. The SPICE top is hand-written and carries estimated wire loads, with the rule stated in the file.
+The filter has no common-mode reference pin. Both OTAs and the bias block's replica take their reference from the input common mode, sensed by two strings of sixteen 2 um by 85 um rhigh segments (`cm_sense`), so every cell's ends share one common mode and the DC gain does not depend on the driver's common mode. Row dc_gain_range holds the DC gain at both ends of the input range. The other rows run with the inputs at 1.0 V. The plain-cell copy `orrery_tune_plain` keeps a vcm pin of its own, since it exists only in the comparison testbench, whose inputs sit at exactly 1.0 V.
 
-A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt, and the gate node's pole is 648 kHz at tt (schematic, from AC runs of the array made while the cell was sized; those decks are not kept in the repository).
+The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand and are their cells' source. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
+
+A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt. The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
+
+### Resistor array layout
+
+The eight cells are drawn as one array by `layout/rarray.tcl`, a Magic script that places the kit's generated devices. `make layout` runs it in an empty folder and adds the two layers that Magic leaves out of the GDS (EXTBlock on both resistor types and nSD on rhigh, `layout/fix_gds.py`), which gives `build/layout/rarray.gds`. The GDS is never committed.
+
+![resistor array](doc/rarray_layout.png)
+
+The sixteen half-cells stand in one row with a dummy transistor at each end. Cell k's first half sits at position k and its second half at position 15 - k, so the row reads 0 to 7 and back, every cell has its centroid at the middle of the row, and the two cells of each gate node stand side by side. The 128 rhigh segments stand in one row above, each leg of eight segments directly above its half-cell and wired as a serpentine, with two dummy segments at each end. The legs are interleaved leg by leg, not segment by segment. Every dummy terminal is tied to vss. A substrate tie ring surrounds the array, and the gate nodes run on Metal3 below the transistor row and the cell midpoints on Metal3 above it. The array is 213.3 um by 110.3 um.
+
+`signoff/rarray.toml` judges the array alone: DRC in the kit's decks, LVS, extraction, and row cell_ratio from the `ratio` testbench (`benches/ratio.spice`) at five corners with 30 mismatch samples. The testbench holds each cell at the filter's terminal voltages with a fixed tuning current into each gate node, and prints the conductance ratio of each input cell to the feedback cell on its gate node, the same for R_Q against R_2 (q_ratio_db), and the lowest pole of the four gate nodes. `signoff/orrery_tune.toml` gives rarray its layout, so every row of the filter runs on the extracted array. The planted fault `dummy_gate_on_m0` straps a dummy's gate to m0 and is caught by LVS.
 
 ### Cell comparison
 
@@ -84,17 +96,18 @@ The architecture splits each cell into two series halves if the ratio is under 3
 
 | testbench | file | what it measures |
 |---|---|---|
-| tune | `benches/tune.spice` | nearest code to 300 kHz, its error and the steps to both neighbours |
-| thd | `benches/thd.spice` | THD, HD2 and HD3 at 20 kHz and 1.0 Vppd out, and the numerical floor on an rppd and cap_cmim RC |
+| tune | `benches/tune.spice` | nearest code to 300 kHz, its error and the steps to both neighbours, the DAC's compliance and the bias block's least saturation margin |
+| thd | `benches/thd.spice` | THD, HD2 and HD3 at 20 kHz and 1.0 Vppd out over three periods after 20 us, the numerical floor on an rppd and cap_cmim RC, and the 20 kHz common-mode tones of the outputs (ocm_mv) and the summing nodes (x1cm_mv) |
 | compare | `benches/compare.spice` | THD of the plain-cell copy tuned to the same corner, less that of the filter |
 | dc | `benches/dc.spice` | input-referred offset, DC gain, largest DC voltage across a cell |
+| dc_range | `benches/dc_range.spice` | DC gain with the input common mode at 0.975 and 1.025 V, at the code found at 1.0 V |
 | function | `benches/function.spice` | 100 kHz and 3 MHz tones in a transient, rejection printed only when the 100 kHz gain is within 1 dB |
 | stability | `benches/stability.spice` | phase margin of each OTA's differential and common-mode loop and of each bias loop, opened in place, at codes 0 and 63 |
 | startup | `benches/startup.spice` | settling after a 10 us supply ramp, outputs and gate nodes |
 | power | `benches/power.spice` | supply power at code 63 |
 | noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
 
-Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over four whole periods resampled to a uniform grid.
+Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
 ### Layout rules
 
@@ -117,6 +130,16 @@ The script prints each rule's worst figure and its location. It exits 1 on a vio
 The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module.
 
     make sim     # the whole filter at tt: its tuned corner, THD, and the plain copy's THD
-    make test    # unit tests, then signoff run on signoff/orrery_tune.toml
+    make test    # unit tests, the layout rules, then signoff run on both configurations
 
-`make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`. `make rules` measures the layout rules on `build/layout/rarray.gds` and fails when that file is missing.
+`make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`, and `make layout` the array's GDS. `make rules` measures the layout rules on `build/layout/rarray.gds`.
+
+Three longer runs stay outside CI, and their results are kept in `doc/runs.md`. Each writes its log into `build/` and takes `JOBS` cores (6 by default).
+
+| target | runs |
+|---|---|
+| `make thd-mismatch` | `thd` with 30 mismatch samples at each of the five corners |
+| `make tune-mismatch` | `tune` and `dnl` with 30 mismatch samples at tt and ff_cold, the corner with the least step margin |
+| `make crossings` | `stability`, `startup`, `dnl`, `tune` and `thd` of the filter, and `ratio` of the array, at the crossings that the ranges allow beyond the five corners |
+
+The crossings and the sampled tuning rows are defined in `make/extra.toml` and `make/rarray_extra.toml`, which include the two configurations and add corners and rows. The crossings are fast and hot at 3.0 V (ff_hot_low), and each process corner with the passives of the opposite side (ss_cold_swapped, ss_hot_swapped, ff_cold_swapped, ff_hot_swapped). `benches/dnl.spice` steps the DAC through all 64 codes with the bias block and the array (`benches/fixture_dac.spice`) and prints the DNL of the current into m0.

@@ -57,3 +57,19 @@ The bodies of `XMp` and `XMp2` now sit on their sources. Their sources are about
 | ff_hot | 336.1 mV (XMpt) | 336.8 mV (XMpt) |
 
 `XMpa2` itself keeps at least 227 mV at every corner, also with the supply at the other end of its range (operating points of the filter at code 24 with the supply at 3.0 and 3.6 V, run outside the project). The least margin after the change is that of the vcm copy's mirror output `XMsn2` at ss_cold, which the change does not touch. The phase margin of the bias block's loops at tt went from 83.6 to 80.6 deg.
+
+## DC gain moved by the input common mode
+With the OTAs referred to a vcm pin, the DC gain followed the input common mode at 0.020 dB/mV (tt, code 23: +0.35 dB at 0.98 V, -0.45 dB at 1.02 V), because an input cell's ends sat at the driver's common mode while its partner on the gate node sat at vcm. The OTAs and the replica now take their reference from the input common mode, sensed by two rhigh strings (`spice/cm_sense.spice`), and the vcm pin is gone. The `dc_range` testbench at tt (`signoff sim`, schematic) then gave -0.047 dB at both 0.975 and 1.025 V.
+
+## THD under mismatch at ff_cold
+Ten fixed seeds of the `thd` testbench at ff_cold (schematic) gave -50.3 to -67.9 dB, four of them above -55 dB, each HD2-dominated. The output common mode carried a tone at 20 kHz of up to 1.4 mV, left by the mismatch of OTA2's common-mode sense strings, whose four 0.5 um wide segments per side each carry 2% of width error alone. The feedback cells' conductance follows their common mode through the body effect, most strongly at ff_cold's low overdrive, so the tone times the signal is differential HD2. Rerunning one sample with the kit's mismatch switch off on the sense resistors alone dropped the tone to 0.01 mV.
+
+The sense strings are now sixteen 2 um by 85 um segments per side. Ten seeds at ff_cold (`signoff sim ... thd --corner ff_cold --samples 10`, schematic) then gave -56.4 to -68.3 dB with the output tone at 0.15 mV or less. After the input common-mode sense was added the ten seeds, drawn anew, gave -58.8 to -70.4 dB.
+
+The worst remaining sample (-56.4 dB, HD2 -56.6 dB) hardly moved with the code (-55.9 dB at code 9, -57.5 dB at code 14), and its output tone alone accounts for about -72 dB. The summing nodes x1 carried a 20 kHz common-mode tone of 0.8 mV there, against none in the nominal circuit. The x1 common mode is set by the cells alone, so their mismatch turns the differential signal into a common-mode tone at x1, which reaches HD2 through the same body effect. Single deliberate errors in the nominal circuit at ff_cold, code 11, each gave HD2 of -79 dB or less: 0.5% in one leg of a cell, 1% of width in one cell or one half-cell, 1% in one DAC output, 2% in one side of either OTA's pair or output stage. Holding the x1 common mode with a clamp made HD3 15 dB worse in an earlier run, and larger cells would lower the gate node's pole and change the drawn array, so this path is left as it stands. Its tone is printed as x1cm_mv, and `make thd-mismatch` records its spread.
+
+## Switching off one block's mismatch redraws the others
+Runs of one sample with the kit's mismatch switch (mm_ok=0) off on one block moved figures of blocks that were left alone, for example the V_c difference of the gate nodes with the OTAs' mismatch off. The switch skips the draws of those devices, so every device evaluated after them takes another draw. A single-block figure from such a run is indicative only, and the causes above were checked with deliberate single errors in the nominal circuit.
+
+## DNL from the whole filter
+The first DNL testbench stepped all 64 codes through operating points of the whole filter and took about two minutes for each sample. The DAC's linearity does not depend on the OTAs, so `benches/dnl.spice` now runs the bias block, the DAC and the array with every cell end held at 1.0 V (`benches/fixture_dac.spice`), about 50 s for 64 codes.
