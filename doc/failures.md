@@ -73,3 +73,6 @@ Runs of one sample with the kit's mismatch switch (mm_ok=0) off on one block mov
 
 ## DNL from the whole filter
 The first DNL testbench stepped all 64 codes through operating points of the whole filter and took about two minutes for each sample. The DAC's linearity does not depend on the OTAs, so `benches/dnl.spice` now runs the bias block, the DAC and the array with every cell end held at 1.0 V (`benches/fixture_dac.spice`), about 50 s for 64 codes.
+
+## Extracted array three times slower
+With the array's extracted netlist in the filter, the `dc` testbench at tt took 60 s against 18 s on the schematic, and a whole sign-off run would have taken about 45 minutes. The extraction leaves the body of each of the 132 rhigh segments on a net of its own, joined to the rest only by capacitors and held at DC by a 1e15 ohm resistor, and every operating point of the search went through gmin stepping on those nets. The filter's configuration now gives ngspice `rshunt=1e12`, a 1 Tohm shunt on every node. The same deck then took 15 s, and its DC gain moved by 2e-5 dB.
