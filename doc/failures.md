@@ -76,3 +76,6 @@ The first DNL testbench stepped all 64 codes through operating points of the who
 
 ## Extracted array three times slower
 With the array's extracted netlist in the filter, the `dc` testbench at tt took 60 s against 18 s on the schematic, and a whole sign-off run would have taken about 45 minutes. The extraction leaves the body of each of the 132 rhigh segments on a net of its own, joined to the rest only by capacitors and held at DC by a 1e15 ohm resistor, and every operating point of the search went through gmin stepping on those nets. The filter's configuration now gives ngspice `rshunt=1e12`, a 1 Tohm shunt on every node. The same deck then took 15 s, and its DC gain moved by 2e-5 dB.
+
+## Common-mode phase margin at ss_hot
+After the wide sense strings and the input common-mode sense went in, the common-mode phase margin (row stability_cm) moved from 62.5 to 55.8 deg at ss_hot, and from 64.7 to 71.1 deg at tt (signoff run of 2026-12-25 on commit 52066a7, schematic with the extracted array). The sixteen 2 um wide segments per side carry about 0.25 pF of body capacitance, which the 0.2 pF bypass capacitors no longer outweigh at high frequency. The row is met at every corner, and the bypass capacitors are left as they are so that the sampled runs below stay valid for this circuit.
