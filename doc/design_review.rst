@@ -131,7 +131,8 @@ circuit, and the run that covers it.
        feedback cells' conductance through the body effect.
      - thd fails on about four parts in ten at ff_cold
      - The sense strings are sixteen 2 um wide segments per side, which cut
-       the output tone to 0.15 mV or less over ten samples. A second path
+       the output tone to 0.5 mV or less. Over 30 samples at each corner
+       (``make thd-mismatch``) every sample is at -57.5 dB or lower. A second path
        remains: the cells' own mismatch turns the differential signal into a
        common-mode tone at the summing nodes x1 (up to 1.8 mV), which the
        same body effect turns into HD2. It is listed in ``doc/failures.md``

@@ -19,27 +19,40 @@ The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MO
 
 ## Results
 
-Every figure below is from the schematic (tag: schematic), with estimated wire loads, made by `signoff run signoff/orrery_tune.toml` of 2026-12-25 in CI on a clean clone of commit af4e757, and typed out by `tools/results.py`. A sampled row shows the worst of 30 mismatch samples, or the sigma where the row asks for it. The verdict of that run is SIGNOFF OPEN: every row is met except `model`, which has no testbench yet, and the stretch row `noise`, which is missed at ss_hot and ff_hot. Both are listed in `signoff/pending`. In the same run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` switched off) made row function_tt fail, as it must.
+The tables below are from `.ci/run` of 2026-12-25 on a clean clone of commit 9702b6b with an empty HOME, which took 1199 s, and are typed out by `tools/results.py`. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| thd | <= -55 dB | -77.1 | -78.4 | -72.8 | -69.4 | -72.5 | met |
-| thd_gain | >= 10 dB | 25 |  |  |  |  | met |
-| tune_error | <= 3.5 % | 0.811 | 0.549 | 0.485 | 1.81 | 0.315 | met |
-| tune_step | <= 7 % | 2.66 | 2.63 | 1.42 | 4.11 | 2.4 | met |
-| tune_monotonic | >= 0 % | 2.61 | 2.58 | 1.41 | 3.99 | 2.36 | met |
-| offset | <= 3 mV | 1.98 |  |  |  |  | met |
-| dc_gain | -0.3 to 0.3 dB | -0.12 | -0.124 | -0.106 | -0.145 | -0.147 | met |
-| power | <= 3 mW | 2.18 |  |  |  |  | met |
-| thd_stretch | <= -65 dB | -77.1 | -78.4 | -72.8 | -69.4 | -72.5 | met (stretch) |
-| noise | <= 60 uVrms | 54.5 | 46.2 | 65.2 | 47.8 | 66.7 | not met (stretch) |
-| function_tt | >= 35 dB | 40 |  |  |  |  | met |
-| function | >= 35 dB | 40 | 40 | 39.8 | 39.9 | 40 | met |
-| stability_dm | >= 50 deg | 74.2 | 75.8 | 71.2 | 75.3 | 70.4 | met |
-| stability_cm | >= 50 deg | 64.7 | 66.5 | 62.5 | 64.8 | 61 | met |
-| startup | <= 50 us | 1.99 | 3.73 | 1 | 3.14 | 1.04 | met |
-| model | <= 2 % | not run | not run | not run | not run | not run | not met |
-| stability_bias | >= 50 deg | 83.6 | 85.2 | 87.4 | 81.2 | 83.3 | met |
+In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. The verdict of that run is SIGNOFF OPEN: every row is met except `model`, which has no testbench yet, and the stretch row `noise`, which is missed at ss_hot and ff_hot. Both are listed in `signoff/pending`. In the same run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| thd | <= -55 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met |
+| thd_gain | >= 10 dB | 24.9 |  |  |  |  | schematic | met |
+| tune_error | <= 3.5 % | 1.24 | 1.01 | 0.242 | 1.74 | 0.614 | schematic | met |
+| tune_step | <= 7 % | 2.65 | 2.66 | 1.44 | 4.2 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.6 | 2.62 | 1.41 | 4.09 | 2.35 | schematic | met |
+| offset | <= 3 mV | 1.86 |  |  |  |  | schematic | met |
+| dc_gain | -0.3 to 0.3 dB | -0.139 | -0.143 | -0.122 | -0.165 | -0.165 | schematic | met |
+| power | <= 3 mW | 2.18 |  |  |  |  | schematic | met |
+| thd_stretch | <= -65 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met (stretch) |
+| noise | <= 60 uVrms | 54.5 | 46.5 | 65.3 | 48.3 | 66.7 | schematic | not met (stretch) |
+| function_tt | >= 35 dB | 39.9 |  |  |  |  | schematic | met |
+| function | >= 35 dB | 39.9 | 40.3 | 39.9 | 40.5 | 40 | schematic | met |
+| stability_dm | >= 50 deg | 74.2 | 75.7 | 71.1 | 75.3 | 70.4 | schematic | met |
+| stability_cm | >= 50 deg | 71.1 | 71.6 | 55.8 | 80.7 | 64.5 | schematic | met |
+| startup | <= 50 us | 0.544 | 2.51 | 0.564 | 2.04 | 1.08 | schematic | met |
+| model | <= 2 % | not run | not run | not run | not run | not run |  | not met |
+| stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
+| bias_saturation | >= 50 mV | 212 | 93.9 | 204 | 233 | 337 | schematic | met |
+| thd_mismatch | <= -55 dB |  |  |  | -57.5 |  | schematic | met |
+| dc_gain_range | -0.3 to 0.3 dB | -0.0931 | -0.0917 | -0.0907 | -0.106 | -0.128 | schematic | met |
+
+The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 23546 um^2.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| cell_ratio | -0.3 to 0.3 dB | -0.0547 | -0.132 | -0.119 | 0.0257 | 0.0388 | layout | met |
+
+The longer runs outside CI (THD under mismatch at every corner, the tuning path under mismatch and the crossings) are recorded in `doc/runs.md`.
 
 ## Design
 
