@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the filter was built, with its cause and the fix. Every figure in the entries on the filter is from the schematic with estimated wire loads, from single testbenches run with `signoff sim` at one corner, from `make cells`, or from block runs made while sizing (named where they are not kept in the repository), all on 2026-12-25. The last three entries, on the drawn resistor array, come from its layout through `signoff run` and `signoff sim` on `signoff/rarray.toml`. None is from the model.
+Each entry is a failure met while the filter was built, with its cause and the fix. All were met on 2026-12-25, and none of their figures is from the model. Figures come from single testbenches run with `signoff sim` at one corner, from `make cells`, or from block runs made while sizing (named where they are not kept in the repository). Up to the entries on the drawn resistor array, they are from the schematic with estimated wire loads. The three entries on the array come from its layout through `signoff run` and `signoff sim` on `signoff/rarray.toml`. From then on, each entry says whether its runs had the array extracted or the whole filter on the schematic.
 
 ## Search lost at code 32 (AC operating point)
 The first whole-filter function run reported `AC operating point failed` at code 32, the first code of the search, and the search went on with an empty corner frequency. The operating point had started from all nodes at zero, where the OTA bias diodes and the CMFB loops have several solutions to wander through. The fixture now sets `.nodeset` on the summing nodes, the OTA outputs, the OTA bias diodes and the gate nodes, and the bench driver fails on any `failed!` measure or failed operating point, so a lost point stops the run.
@@ -44,7 +44,7 @@ The first `ratio` testbench computed the conductances after the DC step and prin
 signoff refused the first `ratio` deck because it never used `{vdd}`, which the corners of row cell_ratio set. The tuning current of the filter comes from the DAC's PMOS sources on vdd, so the testbench now feeds its four gate node currents from a vdd source and prints the headroom left above the highest gate node.
 
 ## Pedestal amplifier in triode at ss_hot
-The pedestal amplifier's output device `XMpa2` drives the gate of the pedestal converter `XMp`, so its drain sits one V_sg of `XMp` and the degeneration drop below vdd, while its source sits one V_gs below the replica gate (near 2.0 V). With the bodies of `XMp` and its copy `XMp2` at vdd, the `tune` testbench at ss_hot (code 48) found `XMpa2` at V_ds 0.146 V against V_dsat 0.154 V, and at ss_cold 12 mV from triode. The little loop gain left let `p_top` settle 6.5 mV from `rep_g` at ss_hot.
+The pedestal amplifier's output device `XMpa2` drives the gate of the pedestal converter `XMp`, so its drain sits one V_sg of `XMp` and the degeneration drop below vdd, while its source sits one V_gs below the replica gate (near 2.0 V). With the bodies of `XMp` and its copy `XMp2` at vdd, the `tune` testbench at ss_hot (code 48, schematic) found `XMpa2` at V_ds 0.146 V against V_dsat 0.154 V, and at ss_cold 12 mV from triode. The little loop gain left let `p_top` settle 6.5 mV from `rep_g` at ss_hot.
 
 The bodies of `XMp` and `XMp2` now sit on their sources. Their sources are about 0.5 V below vdd, so the threshold falls by 0.20 to 0.22 V and `p_gate` rises by as much. The copy carries the same connection so that the two still match. `p_top` now settles within 3.3 mV of `rep_g`, and the pedestal current rises by 0.1% at tt, which moved the nearest code's corner frequency at tt from 302.4 to 303.5 kHz and the nearest code by one at ss_cold, ss_hot and ff_cold. The `tune` testbench prints the least saturation margin (V_ds less V_dsat) of the block's amplifiers and converters as bias_margin_mv and names the device in its log.
 
