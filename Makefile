@@ -8,7 +8,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules model clean
 
 all: netlists
 
@@ -51,6 +51,25 @@ cells: netlists
 	cp build/rarray.spice build/rarray_plain.spice benches/cell_compare.spice build/cells/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/
 	cd build/cells && ngspice -b cell_compare.spice | tee cell_compare.log | grep -E '^cubic_'
+
+# real-number model, its testbench run once for each corner file
+MODEL_CORNERS ?= tests/cases/model_corner.sv
+
+model:
+	@[ -n "$(strip $(MODEL_CORNERS))" ] || { echo "MODEL_CORNERS names no corner file"; exit 1; }
+	@mkdir -p build/model
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  name=$$(basename "$$corner" .sv); \
+	  echo "$$corner"; \
+	  if iverilog -g2012 -o build/model/$$name.vvp "$$corner" model/orrery_tune.sv model/orrery_tune_tb.sv; then \
+	    timeout 120 vvp -n build/model/$$name.vvp | tee build/model/$$name.log || status=1; \
+	    grep -qx PASS build/model/$$name.log || status=1; \
+	  else \
+	    status=1; \
+	  fi; \
+	done; \
+	exit $$status
 
 # layout: Magic reads a .mag left from an earlier run instead of drawing the
 # cell again, so every run starts in an empty folder
