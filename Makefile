@@ -8,7 +8,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules model clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules model model-corners model-sweeps plots clean
 
 all: netlists
 
@@ -44,7 +44,7 @@ signoff: netlists layout
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-test: unit rules signoff
+test: unit rules model signoff
 
 cells: netlists
 	@mkdir -p build/cells
@@ -53,7 +53,7 @@ cells: netlists
 	cd build/cells && ngspice -b cell_compare.spice | tee cell_compare.log | grep -E '^cubic_'
 
 # real-number model, its testbench run once for each corner file
-MODEL_CORNERS ?= tests/cases/model_corner.sv
+MODEL_CORNERS ?= tests/cases/model_corner.sv $(wildcard model/corners/*.sv)
 
 model:
 	@[ -n "$(strip $(MODEL_CORNERS))" ] || { echo "MODEL_CORNERS names no corner file"; exit 1; }
@@ -99,6 +99,7 @@ rules: build/layout/rarray.gds
 # longer runs outside CI; each writes its log into build/ and its folder of runs
 JOBS ?= 6
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+comma := ,
 CROSSINGS := ff_hot_low,ss_cold_swapped,ss_hot_swapped,ff_cold_swapped,ff_hot_swapped
 
 crossings: netlists layout
@@ -110,6 +111,23 @@ tune-mismatch: netlists layout
 
 thd-mismatch: netlists layout
 	signoff sim $(CONFIG) thd --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/thd-mismatch 2>&1 | tee build/thd-mismatch.log
+
+# the model's corner files, written by the model bench at every corner and kept in model/corners
+model-corners: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model-corners 2>&1 | tee build/model-corners.log
+	@mkdir -p model/corners
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  cp build/model-corners/spec/model/$$corner/orrery_tune_corner.sv model/corners/$$corner.sv; \
+	done
+
+# corner frequency of every code at every corner, from the model
+model-sweeps:
+	$(PYTHON) tools/model_sweeps.py build/model-sweeps model/corners/*.sv 2>&1 | tee build/model-sweeps.log
+
+# the datasheet's plots, from a sign-off run of the filter (RUN) and the model sweeps
+RUN ?= build/signoff/orrery_tune
+plots:
+	$(PYTHON) tools/plots.py $(RUN) build/model-sweeps doc
 
 clean:
 	rm -rf build

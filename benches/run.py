@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import thd  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import model_fit  # noqa: E402
 import probes  # noqa: E402
 
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -135,7 +136,16 @@ def post_function(folder, found):
         print(f"function: the 100 kHz gain is {gains[100e3]:.2f} dB, more than 1 dB from unity, so rejection is not printed")
 
 
-POST = {"thd": post_thd, "compare": post_compare, "function": post_function}
+def post_model(folder, found):
+    # the block runs pick the codes, the whole filter is then run at them
+    blocks = (folder / "model.log").read_text()
+    found["predicted_code"] = model_fit.predicted_code(model_fit.block_table(blocks), found["c_unit_pf"] * 1e-12)
+    compared = simulate("model_compare", folder, found)
+    found.update(figures(compared))
+    found.update(model_fit.compare(folder, environment("SIGNOFF_CORNER"), blocks, compared, found))
+
+
+POST = {"thd": post_thd, "compare": post_compare, "function": post_function, "model": post_model}
 # a further deck that runs in its own process with the first one's figures; the
 # plain copy has no mismatch draw to keep, and together the two copies made
 # every operating point take ngspice's slowest fallback
@@ -166,7 +176,7 @@ def main():
             found.update(figures(later))
         if bench in POST:
             POST[bench](folder, found)
-    except (BenchError, thd.RecordError) as error:
+    except (BenchError, thd.RecordError, model_fit.FitError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -12,13 +12,14 @@ module orrery_tune
   output real        voutn
 );
 
-  localparam int Q1 = 0, Y1 = 1, Q2 = 2, Y2 = 3;
+  localparam int E1 = 0, Y1 = 1, E2 = 2, Y2 = 3;
   localparam bit [63:0] QUIET_NAN = 64'h7ff8_0000_0000_0000;
 
   real x[4];
   real next[4];
   real transition[4][4];
   real drive[4];
+  real kick[4];
   real u, u_last;
   real vin, vcm_in;
   logic [5:0] code;
@@ -28,52 +29,58 @@ module orrery_tune
     return value < 0.0 ? -value : value;
   endfunction
 
-  function automatic real conductance(input int n);
-    real i_cell, v_c, channel;
-    i_cell = I_PEDESTAL + n * I_STEP;
-    v_c = i_cell * R_GATE / 2.0;
-    channel = v_c > V_T ? K * (v_c - V_T) / (1.0 + THETA * (v_c - V_T)) : 0.0;
-    return channel + 1.0 / (2.0 * R_GATE);
+  // channel conductance of one cell; the overdrive passes smoothly from weak to
+  // strong inversion, and THETA bends it (negative where it grows faster than linear)
+  function automatic real channel(input int n);
+    real v_c, overdrive;
+    v_c = (I_PEDESTAL + n * I_STEP) * R_GATE / 2.0;
+    if ((v_c - V_T) / (2.0 * SLOPE) > 30.0)
+      overdrive = v_c - V_T;
+    else
+      overdrive = 2.0 * SLOPE * $ln(1.0 + $exp((v_c - V_T) / (2.0 * SLOPE)));
+    return K * overdrive / (1.0 + THETA * overdrive);
   endfunction
 
-  // differential half-circuit, e1 and e2 at the summing nodes
-  task automatic slope(input real g, q1, y1, q2, y2, u, output real dq1, dy1, dq2, dy2);
-    real e1, e2;
-    e1 = y1 - q1;
-    e2 = y2 - q2;
-    dq1 = -(g * (u - e1) + g * (y1 - e1) + g * (-y2 - e1)) / C1;
-    dy1 = -W_T1 * e1;
-    dq2 = -(g * (y1 - e2)) / C2;
-    dy2 = -W_T2 * e2;
-  endtask
-
-  // trapezoidal step: (I - hA/2) x' = (I + hA/2) x + (hB/2) (u + u')
+  // Differential half-circuit, node voltages e1 and e2 at the summing nodes.
+  // Input and feedback cells: Y_in = G + s C_IN. Their rhigh legs share gate
+  // nodes with the other side's cells, and their currents cancel there.
+  // Damping and second-input cells: Y_q = G + 1/(2 R_GATE) + s C_Q.
+  //   x1: Y_in (u - e1) + Y_q (y1 - e1) + Y_in (-y2 - e1) + s C1 (y1 - e1) = 0
+  //   x2: Y_q (y1 - e2) + s C2 (y2 - e2) = 0
+  //   s y1 = -W_T1 e1, s y2 = -W_T2 e2
+  // written as E x' = A x + B u + F u' and stepped by the trapezoidal rule:
+  //   (E - hA/2) x' = (E + hA/2) x + (hB/2) (u + u') + F (u' - u)
   task automatic discretize(input int n);
-    real g, half, pivot, factor, swap, dq1, dy1, dq2, dy2;
-    real a[4][5];
-    real m[4][9];
+    real g, g_q, half, pivot, factor, swap;
+    real e[4][4];
+    real a[4][4];
+    real b[4];
+    real f[4];
+    real m[4][10];
     int best;
 
-    g = conductance(n);
+    g = channel(n);
+    g_q = g + 1.0 / (2.0 * R_GATE);
     half = STEP / 2.0;
 
-    // columns of A from unit states, B from a unit input. The slopes go
-    // through scalars because Icarus drops task outputs bound to array
-    // elements of a variable index.
-    for (int j = 0; j < 5; j++) begin
-      slope(g, j == Q1, j == Y1, j == Q2, j == Y2, j == 4, dq1, dy1, dq2, dy2);
-      a[Q1][j] = dq1;
-      a[Y1][j] = dy1;
-      a[Q2][j] = dq2;
-      a[Y2][j] = dy2;
-    end
+    e = '{'{-(2.0 * C_IN + C_Q + C1), C_Q + C1, 0.0, -C_IN},
+          '{0.0, 1.0, 0.0, 0.0},
+          '{0.0, C_Q, -(C_Q + C2), C2},
+          '{0.0, 0.0, 0.0, 1.0}};
+    a = '{'{2.0 * g + g_q, -g_q, 0.0, g},
+          '{-W_T1, 0.0, 0.0, 0.0},
+          '{0.0, -g_q, g_q, 0.0},
+          '{0.0, 0.0, -W_T2, 0.0}};
+    b = '{-g, 0.0, 0.0, 0.0};
+    f = '{-C_IN, 0.0, 0.0, 0.0};
 
     for (int i = 0; i < 4; i++) begin
       for (int j = 0; j < 4; j++) begin
-        m[i][j] = (i == j) - half * a[i][j];
-        m[i][j + 4] = (i == j) + half * a[i][j];
+        m[i][j] = e[i][j] - half * a[i][j];
+        m[i][j + 4] = e[i][j] + half * a[i][j];
       end
-      m[i][8] = half * a[i][4];
+      m[i][8] = half * b[i];
+      m[i][9] = f[i];
     end
 
     // gauss-jordan with partial pivoting
@@ -82,18 +89,18 @@ module orrery_tune
       for (int i = col + 1; i < 4; i++)
         if (absolute(m[i][col]) > absolute(m[best][col]))
           best = i;
-      for (int j = 0; j < 9; j++) begin
+      for (int j = 0; j < 10; j++) begin
         swap = m[col][j];
         m[col][j] = m[best][j];
         m[best][j] = swap;
       end
       pivot = m[col][col];
-      for (int j = 0; j < 9; j++)
+      for (int j = 0; j < 10; j++)
         m[col][j] = m[col][j] / pivot;
       for (int i = 0; i < 4; i++)
         if (i != col) begin
           factor = m[i][col];
-          for (int j = 0; j < 9; j++)
+          for (int j = 0; j < 10; j++)
             m[i][j] = m[i][j] - factor * m[col][j];
         end
     end
@@ -102,6 +109,7 @@ module orrery_tune
       for (int j = 0; j < 4; j++)
         transition[i][j] = m[i][j + 4];
       drive[i] = m[i][8];
+      kick[i] = m[i][9];
     end
   endtask
 
@@ -152,10 +160,10 @@ module orrery_tune
       next[1] = transition[1][0] * x[0] + transition[1][1] * x[1] + transition[1][2] * x[2] + transition[1][3] * x[3];
       next[2] = transition[2][0] * x[0] + transition[2][1] * x[1] + transition[2][2] * x[2] + transition[2][3] * x[3];
       next[3] = transition[3][0] * x[0] + transition[3][1] * x[1] + transition[3][2] * x[2] + transition[3][3] * x[3];
-      x[0] = next[0] + drive[0] * (u + u_last);
-      x[1] = next[1] + drive[1] * (u + u_last);
-      x[2] = next[2] + drive[2] * (u + u_last);
-      x[3] = next[3] + drive[3] * (u + u_last);
+      x[0] = next[0] + drive[0] * (u + u_last) + kick[0] * (u - u_last);
+      x[1] = next[1] + drive[1] * (u + u_last) + kick[1] * (u - u_last);
+      x[2] = next[2] + drive[2] * (u + u_last) + kick[2] * (u - u_last);
+      x[3] = next[3] + drive[3] * (u + u_last) + kick[3] * (u - u_last);
 
       voutp = vcm_in + x[Y2] / 2.0;
       voutn = vcm_in - x[Y2] / 2.0;

@@ -21,30 +21,41 @@ module orrery_tune_tb;
 
   // expected values, from the corner's parameters alone
 
-  function automatic real conductance(input int n);
-    real v_c;
+  function automatic real channel(input int n);
+    real v_c, overdrive;
     v_c = (I_PEDESTAL + n * I_STEP) * R_GATE / 2.0;
-    return (v_c > V_T ? K * (v_c - V_T) / (1.0 + THETA * (v_c - V_T)) : 0.0) + 0.5 / R_GATE;
+    overdrive = 2.0 * SLOPE * $ln(1.0 + $exp((v_c - V_T) / (2.0 * SLOPE)));
+    return K * overdrive / (1.0 + THETA * overdrive);
   endfunction
 
   // four-state system with the summing nodes eliminated:
-  // H = GAIN g^2 / (g^2 + P1 P2), P1 = s C1 (1 + s/W_T1) + g (1 + 3 s/W_T1),
-  // P2 = s C2 (1 + s/W_T2) + g s/W_T2
+  // H = GAIN Y_in Y_q / (Y_in Y_q + P1 P2),
+  // P1 = Y_q + s C1 + (s/W_T1) (2 Y_in + Y_q + s C1), P2 = s C2 + (s/W_T2) (Y_q + s C2)
   function automatic real magnitude(input real g, input real frequency);
-    real w, p1_re, p1_im, p2_re, p2_im, re, im;
+    real w, g_q, in_re, in_im, q_re, q_im, t_re, t_im, p1_re, p1_im, p2_re, p2_im;
+    real n_re, n_im, d_re, d_im;
     w = TWO_PI * frequency;
-    p1_re = g - w * w * C1 / W_T1;
-    p1_im = w * C1 + 3.0 * g * w / W_T1;
-    p2_re = -w * w * C2 / W_T2;
-    p2_im = w * C2 + g * w / W_T2;
-    re = g * g + p1_re * p2_re - p1_im * p2_im;
-    im = p1_re * p2_im + p1_im * p2_re;
-    return GAIN * g * g / $sqrt(re * re + im * im);
+    g_q = g + 0.5 / R_GATE;
+    in_re = g;
+    in_im = w * C_IN;
+    q_re = g_q;
+    q_im = w * C_Q;
+    t_re = 2.0 * in_re + q_re;
+    t_im = 2.0 * in_im + q_im + w * C1;
+    p1_re = q_re - w / W_T1 * t_im;
+    p1_im = q_im + w * C1 + w / W_T1 * t_re;
+    p2_re = -w / W_T2 * (q_im + w * C2);
+    p2_im = w * C2 + w / W_T2 * q_re;
+    n_re = in_re * q_re - in_im * q_im;
+    n_im = in_re * q_im + in_im * q_re;
+    d_re = n_re + p1_re * p2_re - p1_im * p2_im;
+    d_im = n_im + p1_re * p2_im + p1_im * p2_re;
+    return GAIN * $sqrt((n_re * n_re + n_im * n_im) / (d_re * d_re + d_im * d_im));
   endfunction
 
   function automatic real expected_corner(input int n);
     real g, reference, low, high, middle;
-    g = conductance(n);
+    g = channel(n);
     reference = magnitude(g, REFERENCE_FREQUENCY);
     low = REFERENCE_FREQUENCY;
     high = 1e9;

@@ -1,0 +1,60 @@
+orrery-tune corner frequency of the transistors for the model's comparison
+.include "$ROOT/spice/orrery_tune.spice"
+.include "$ROOT/benches/fixture.spice"
+vinp inps 0 dc 1.0 ac 0.5
+vinn inns 0 dc 1.0 ac -0.5
+
+.control
+save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
+
+* nineteen codes around the code that the block runs put nearest to 300 kHz,
+* so the transistors' nearest code has eight on either side even one code away
+set centre = @@predicted_code
+let first = max(min($centre - 9, 45), 0)
+let last = $&first + 18
+set first = "$&first"
+set code = "$&first"
+set last = "$&last"
+while $code <= $last
+  alterparam code = $code
+  reset
+  ac dec 100 1 3meg
+  let response = db(v(outp) - v(outn))
+  meas ac passband find response at=10e3
+  let edge = passband - 3.0103
+  meas ac corner when response = $&edge
+  echo "transistors: code $code corner $&corner Hz"
+
+  * responses at both ends and in the middle, for the datasheet
+  if $code = $first
+    wrdata response_code_$code response
+  end
+  if $code = $centre
+    wrdata response_code_$code response
+  end
+  if $code = $last
+    wrdata response_code_$code response
+  end
+  if $code = $centre
+    * each OTA's gain in place, W_T from the imaginary part of its inverse at 300 kHz
+    let lag1 = imag((v(xdut.x1p) - v(xdut.x1n)) / (v(xdut.y1p) - v(xdut.y1n)))
+    let lag2 = imag((v(xdut.x2p) - v(xdut.x2n)) / (v(outp) - v(outn)))
+    meas ac inverse1 find lag1 at=300e3
+    meas ac inverse2 find lag2 at=300e3
+    let w_t1 = 2 * pi * 300e3 / inverse1
+    let w_t2 = 2 * pi * 300e3 / inverse2
+    echo "figure w_t1 = $&w_t1"
+    echo "figure w_t2 = $&w_t2"
+    let pins = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    meas ac dc_gain find pins at=1
+    echo "figure dc_gain = $&dc_gain"
+    op
+    let offset = (v(outp) - v(outn)) * 1000
+    echo "figure output_offset_mv = $&offset"
+  end
+
+  let next = $code + 1
+  set code = "$&next"
+end
+.endc
+.end

@@ -124,52 +124,11 @@ Every testbench that needs the code runs the same nearest-code search (`benches/
 
 ### Real-number model
 
-`model/orrery_tune.sv` is a real-number SystemVerilog model of the filter (module `orrery_tune`) for system simulation. It updates itself at a fixed time step, the parameter STEP (5 ns by default), which must be a whole number of picoseconds and at most 20 ns. One corner's parameters are read from the package `orrery_tune_corner`, which is kept in a file of its own and compiled ahead of the model. Until benches write corner files, `tests/cases/model_corner.sv` holds typical values as test input.
+`model/orrery_tune.sv` is a real-number SystemVerilog model of the filter (module `orrery_tune`, ports `vinp`, `vinn`, `d[5:0]`, `voutp`, `voutn`) for chip simulation. Its equations, ports and parameters are given in the datasheet (`doc/datasheet.md`). One corner's parameters come from the package `orrery_tune_corner`, compiled ahead of the model. The `model` bench writes that package at each corner from its block runs, and `make model-corners` copies the five into `model/corners/`, so those files are generated. `tests/cases/model_corner.sv` is hand-written test input with typical values.
 
-| port | type | use |
-|---|---|---|
-| vinp, vinn | input real | input, V |
-| d | input logic [5:0] | code, d[0] the LSB |
-| voutp, voutn | output real | output, V |
+The `model` bench runs two ngspice processes through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The first (`benches/model_blocks.spice`) holds the bias block, the DAC and the array with every cell end at 1.0 V, and reads the tuning current, control voltage and cell conductance at 17 codes, each cell's capacitance at 300 kHz, and one capacitor unit. The second (`benches/model.spice`) finds the nearest code on the whole filter, reads both OTAs' gain in place at 300 kHz (W_T from the imaginary part of its inverse), the DC gain and offset, and the corner frequency at 17 codes around the nearest one. `benches/model_fit.py` fits the conductance law, writes the package, runs `model/corner_frequency_tb.sv` in Icarus Verilog over the same codes, and prints the largest error as `fc_error_pct` (row `model`, at most 2% at every corner), with a `compare:` line for each code.
 
-| constant | unit | meaning |
-|---|---|---|
-| CORNER | | name of the corner (string) |
-| I_PEDESTAL | A | tuning current per cell at code 0 |
-| I_STEP | A | tuning current added per code step |
-| R_GATE | ohm | each rhigh leg from a cell end to its gate node |
-| K | A/V^2 | cell conductance per volt of control voltage |
-| V_T | V | control voltage at which the channel turns on |
-| THETA | 1/V | mobility reduction |
-| C1, C2 | F | integrating capacitors, per side |
-| W_T1, W_T2 | rad/s | unity-gain frequency of each OTA in place |
-| GAIN | V/V | DC gain |
-| OFFSET | V | input-referred offset |
-
-At code n each cell carries a tuning current I_cell = I_PEDESTAL + n I_STEP. Its gate node feeds four legs of R_GATE in parallel with 2 I_cell, so the control voltage is V_c = I_cell R_GATE / 2. The cell conductance is G = K (V_c - V_T) / (1 + THETA (V_c - V_T)) + 1 / (2 R_GATE), where the channel term is zero below V_T and the second term is the cell's own legs. The differential half-circuit has four states, the voltages across C1 and C2 and the outputs of the two OTAs, and each OTA is an integrator of unity-gain frequency W_T. With ideal OTAs the transfer function is GAIN G^2 / (s^2 C1 C2 + s C2 G + G^2). The input offset is added ahead of GAIN, and the outputs sit at the input common mode. The states are integrated with the trapezoidal rule, which is A-stable, and the discrete matrices are recomputed whenever the code changes.
-
-A code with an X or Z bit sets both outputs to NaN and holds the state, and the model reports it once with $error. The outputs return to numbers with the next known code. An input common mode outside 0.975 V to 1.025 V, or a differential input beyond 0.5 V peak, is reported with one $warning per excursion, and the model goes on computing.
-
-The corner frequency of the model is the frequency at which the gain has fallen by 3.0103 dB from the gain of a 10 kHz tone. It is measured with tones of 0.4 V peak at a common mode of 1.0 V. After the filter has settled, the output is correlated with the sine and cosine of the input over a whole number of periods. The corner is bracketed, found by bisection on a log scale to 0.01 %, and interpolated in the last interval.
-
-`make model` compiles `model/orrery_tune_tb.sv` with Icarus Verilog against every corner file in MODEL_CORNERS (the test corner by default) and runs it, with its logs in `build/model/`. The testbench prints each check and then PASS, or FAIL followed by the failed checks. It exits non-zero on a failure, and also when it runs past 50 ms of simulated time. The expected corner frequencies are solved from |H(jw)| of the four-state system with finite W_T, computed in the testbench from the corner's parameters alone.
-
-| check | figure | limit |
-|---|---|---|
-| dc gain | output difference for inputs of +0.25 V and -0.25 V at code 32, over 0.5 V | within 1e-6 of GAIN, relative |
-| output offset | output at zero input | within 1e-6 of GAIN x OFFSET, relative |
-| output common mode | output common mode at input common modes of 0.98 V and 1.02 V | within 1 nV of the input |
-| fc code n | corner frequency at codes 0, 1, 16, 32, 47, 62 and 63 | within 0.3 % of the expected value |
-| monotonic | gain of one tone at 1.5 times the expected corner of code 63, at all 64 codes | rising with every code |
-| x bit, z bit | outputs two steps after a code with an X or Z bit | NaN |
-| known after x, known after z | outputs two steps after the next known code | numbers |
-
-`model/corner_frequency_tb.sv` prints the measured corner frequency of every code from +first=N to +last=M (0 and 63 by default) as one line `fc code N = <Hz>`. Both testbenches include their tone and bisection tasks from `model/tone_measure.svh`, so they are compiled from the repository root:
-
-    iverilog -g2012 -o build/model/fc.vvp tests/cases/model_corner.sv model/orrery_tune.sv model/corner_frequency_tb.sv
-    vvp -n build/model/fc.vvp +first=0 +last=16
-
-The testbench takes about 5 s, and corner_frequency_tb about 0.5 s per code. `tests/test_model.py` runs the testbench on a copy of `model/` with the test corner, then applies `tests/cases/model_bit_order.patch`, a deliberate test bug that reads the code with its bits reversed, and requires the testbench to fail. It also requires 17 rising corner frequencies from corner_frequency_tb for codes 0 to 16. The tests fail when Icarus Verilog is missing.
+`make model` runs the self-checking testbench `model/orrery_tune_tb.sv` against the test corner and every file in `model/corners/`. It checks the -3 dB frequency from tones at seven codes against |H(jw)| solved from the same parameters (within 0.3%), the DC gain, the offset, the output common mode, a rising corner frequency over all 64 codes, and NaN outputs for a code with an X or Z bit. It prints PASS or FAIL with the failed checks, and exits non-zero on a failure. `tests/test_model.py` applies `tests/cases/model_bit_order.patch`, a deliberate test bug that reverses the code's bit order, to a copy and requires the testbench to fail. `make model-sweeps` runs the model over all 64 codes at every corner.
 
 ### Layout rules
 

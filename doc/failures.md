@@ -79,3 +79,12 @@ With the array's extracted netlist in the filter, the `dc` testbench at tt took 
 
 ## Common-mode phase margin at ss_hot
 After the wide sense strings and the input common-mode sense went in, the common-mode phase margin (row stability_cm) moved from 62.5 to 55.8 deg at ss_hot, and from 64.7 to 71.1 deg at tt (signoff run of 2026-12-25 on commit 52066a7, schematic with the extracted array). The sixteen 2 um wide segments per side carry about 0.25 pF of body capacitance, which the 0.2 pF bypass capacitors no longer outweigh at high frequency. The row is met at every corner, and the bypass capacitors are left as they are so that the sampled runs below stay valid for this circuit.
+
+## Model corner frequency sloped against the transistors
+The first model took every cell as the block run's conductance with all cell ends driven together, and gave the gate node's two rhigh legs to every cell. Against the filter at tt (model bench, array extracted) its corner frequency ran from +1.7% at code 16 to +0.9% at code 28. The input cell and the crossed feedback cell of one side share their gate node with the opposite side's pair, and in the filter the legs' currents into each summing node cancel between the two nodes, so these cells are channels alone in the differential signal. The damping and second-input cells carry the same voltages as their partners, and keep their legs. The block runs now drive the input and feedback pairs in opposition, which holds their gate nodes still and reads the channel alone, and the slope went.
+
+## Model corner frequency 1.2% low
+With the legs shared out correctly, the model still read 1.2% low at every code at tt. Per-cell currents probed in the filter showed a lagging part in every cell near the corner frequency, the channel's own charge and the gate node's pole, worth -90 fF across an input cell and -35 fF across a damping cell. The block runs now read each cell's capacitance at 300 kHz in both drives, the model carries them as C_IN and C_Q, and the error fell to within 0.8% at all five corners.
+
+## Conductance law for weak and strong inversion
+A square law with mobility reduction fitted the block runs' cell conductance against control voltage within 0.7% at tt and 0.9% at ff_cold only with a negative slope factor, because the cells work near moderate inversion at the low codes. The model now takes the overdrive as 2 S ln(1 + exp((V_c - V_T) / 2 S)), which passes from weak to strong inversion, with a THETA term that comes out negative (the conductance rises faster than the overdrive) at the cold corners. The law fits within 0.24% at every corner.
