@@ -35,8 +35,11 @@ that covers it. A second reading of the plan added B1.
      - The model took Q from the capacitor ratio alone and missed the shift
        from the OTAs' finite unity-gain frequency.
      - model fails
-     - w_t fitted per corner and carried in the model's Q.
-     - not yet built (model, listed in ``signoff/pending``)
+     - W_T of each OTA read in place per corner (the imaginary part of the
+       inverse gain at 300 kHz), and each integrator of the model built on
+       an OTA of that unity-gain frequency. The model's corner frequency
+       agrees with the transistors within 0.8% at every corner.
+     - ``model`` bench, row model at five corners; fault ``dac_bit2_gate``
    * - R4
      - Three corners never reach the step limit (ff, -40 C) or the reach limit
        (ss, 125 C).

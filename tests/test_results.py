@@ -48,3 +48,17 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         results.figures(tmp_path / "values.csv")
+
+
+def test_model_row_tagged_model(tmp_path):
+    config = tmp_path / "signoff" / "filter.toml"
+    config.parent.mkdir()
+    config.write_text('[[spec]]\nname = "model"\nmax = 2\nunit = "%"\n\n'
+                      '[[spec]]\nname = "thd"\nmax = -55\nunit = "dB"\n')
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    + "".join(f"model,{corner},0.5,%,schematic\nthd,{corner},-70,dB,schematic\n"
+                              for corner in results.CORNERS))
+    lines = results.table(config, results.figures(path)).splitlines()
+    assert lines[2].startswith("| model |") and "| model | met |" in lines[2]
+    assert lines[3].startswith("| thd |") and "| schematic | met |" in lines[3]

@@ -14,6 +14,8 @@ import sys
 import tomllib
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# figures of the real-number model against the transistors, which signoff tags by the transistors' netlist
+MODEL_ROWS = {"model"}
 
 
 def rows(config):
@@ -85,6 +87,8 @@ def table(config, values):
             status += " (stretch)"
         unit = f" {row['unit']}" if row.get("unit") else ""
         netlist = ", ".join(sorted(values.get((row["name"], "netlist"), ())))
+        if row["name"] in MODEL_ROWS and netlist:
+            netlist = "model"
         lines.append(f"| {row['name']} | {limit}{unit} | " + " | ".join(cells) + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
