@@ -64,6 +64,7 @@ def responses(run, folder):
     axes.axvline(300e3, color="grey", linewidth=0.6)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain relative to 10 kHz (dB)")
+    axes.set_xlim(10e3, 3e6)
     axes.set_ylim(-40, 3)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
@@ -103,7 +104,17 @@ def spectrum(run, folder):
     frequency = numpy.arange(len(power)) * 20e3 / periods
     shown = frequency <= 200e3
     figure, axes = pyplot.subplots(figsize=SIZE)
-    axes.plot(frequency[shown] / 1e3, level[shown], linewidth=0.8)
+    axes.plot(frequency[shown] / 1e3, level[shown], linewidth=0.6, color="C0")
+    # each harmonic's amplitude from the window's main lobe, as the THD figure takes it
+    amplitudes = thd.harmonics(samples, periods)
+    orders = range(1, len(amplitudes) + 1)
+    levels = [20 * math.log10(amplitude / amplitudes[0]) for amplitude in amplitudes]
+    axes.plot([20 * order for order in orders], levels, "o", color="C1", markersize=4, label="harmonics")
+    for order, level_db in zip(orders, levels):
+        if 1 < order <= 5:
+            axes.annotate(f"HD{order} {level_db:.1f}", (20 * order, level_db), textcoords="offset points",
+                          xytext=(4, 6), fontsize=7)
+    axes.legend()
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("level relative to the 20 kHz tone (dB)")
     axes.set_ylim(-140, 5)

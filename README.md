@@ -19,9 +19,9 @@ The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MO
 
 ## Results
 
-The tables below are from `.ci/run` of 2026-12-25 on a clean clone of commit 9702b6b with an empty HOME, which took 1199 s, and are typed out by `tools/results.py`. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it.
+The table below is typed out by `tools/results.py`. Every row except model is from `.ci/run` of 2026-12-25 on a clean clone of commit 9702b6b with an empty HOME, which took 1199 s. No circuit has changed since. Row model is from `make model-corners` on 2026-12-25 at commit c0049b6, which runs the `model` bench at the five corners. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. The datasheet (`doc/datasheet.md`) gives the same figures with their conditions, the model and the plots.
 
-In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. The verdict of that run is SIGNOFF OPEN: every row is met except `model`, which has no testbench yet, and the stretch row `noise`, which is missed at ss_hot and ff_hot. Both are listed in `signoff/pending`. In the same run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must.
+In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model. Every row is met except the stretch row `noise`, which is missed at ss_hot and ff_hot and listed in `signoff/pending`. In the CI run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must. The second circuit fault, `dac_bit2_gate` (bit 2's steering switch wired to d3), is caught by row model: with it applied, fc_error_pct at tt went from 0.54% to 9.65% (`signoff sim` on a patched copy at commit c0049b6).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ In the filter's configuration the resistor array is simulated from its extracted
 | stability_dm | >= 50 deg | 74.2 | 75.7 | 71.1 | 75.3 | 70.4 | schematic | met |
 | stability_cm | >= 50 deg | 71.1 | 71.6 | 55.8 | 80.7 | 64.5 | schematic | met |
 | startup | <= 50 us | 0.544 | 2.51 | 0.564 | 2.04 | 1.08 | schematic | met |
-| model | <= 2 % | not run | not run | not run | not run | not run |  | not met |
+| model | <= 2 % | 0.539 | 0.48 | 0.69 | 0.674 | 0.786 | model | met |
 | stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
 | bias_saturation | >= 50 mV | 212 | 93.9 | 204 | 233 | 337 | schematic | met |
 | thd_mismatch | <= -55 dB |  |  |  | -57.5 |  | schematic | met |
@@ -119,14 +119,15 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | startup | `benches/startup.spice` | settling after a 10 us supply ramp, outputs and gate nodes |
 | power | `benches/power.spice` | supply power at code 63 |
 | noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
+| model | `benches/model.spice`, `benches/model_compare.spice` | the real-number model's parameters from block runs, and its corner frequency against the transistors' at 19 codes |
 
-Every testbench that needs the code runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
+Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
 ### Real-number model
 
 `model/orrery_tune.sv` is a real-number SystemVerilog model of the filter (module `orrery_tune`, ports `vinp`, `vinn`, `d[5:0]`, `voutp`, `voutn`) for chip simulation. Its equations, ports and parameters are given in the datasheet (`doc/datasheet.md`). One corner's parameters come from the package `orrery_tune_corner`, compiled ahead of the model. The `model` bench writes that package at each corner from its block runs, and `make model-corners` copies the five into `model/corners/`, so those files are generated. `tests/cases/model_corner.sv` is hand-written test input with typical values.
 
-The `model` bench runs two ngspice processes through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The first (`benches/model_blocks.spice`) holds the bias block, the DAC and the array with every cell end at 1.0 V, and reads the tuning current, control voltage and cell conductance at 17 codes, each cell's capacitance at 300 kHz, and one capacitor unit. The second (`benches/model.spice`) finds the nearest code on the whole filter, reads both OTAs' gain in place at 300 kHz (W_T from the imaginary part of its inverse), the DC gain and offset, and the corner frequency at 17 codes around the nearest one. `benches/model_fit.py` fits the conductance law, writes the package, runs `model/corner_frequency_tb.sv` in Icarus Verilog over the same codes, and prints the largest error as `fc_error_pct` (row `model`, at most 2% at every corner), with a `compare:` line for each code.
+The `model` bench runs two ngspice processes through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The first (`benches/model.spice`) holds the bias block, the DAC and the array with every cell end at 1.0 V, and reads the tuning current, the control voltage, the cell conductances at 1 kHz and the capacitance across the cells at 300 kHz at 17 codes, with the input and feedback pairs driven in opposition, and one capacitor unit. `benches/model_fit.py` fits the conductance law and predicts the code nearest 300 kHz. The second process (`benches/model_compare.spice`) runs the whole filter at 19 codes around that code, and reads the corner frequency at each, both OTAs' gain in place at 300 kHz (W_T from the imaginary part of its inverse), the DC gain from the pins and the offset. The fit then writes the package, runs `model/corner_frequency_tb.sv` in Icarus Verilog at the same codes, and prints the largest error as `fc_error_pct` (row `model`, at most 2% at every corner), with a `compare:` line for each code. The transistors' own nearest code must have eight compared codes on either side, or the bench fails.
 
 `make model` runs the self-checking testbench `model/orrery_tune_tb.sv` against the test corner and every file in `model/corners/`. It checks the -3 dB frequency from tones at seven codes against |H(jw)| solved from the same parameters (within 0.3%), the DC gain, the offset, the output common mode, a rising corner frequency over all 64 codes, and NaN outputs for a code with an X or Z bit. It prints PASS or FAIL with the failed checks, and exits non-zero on a failure. `tests/test_model.py` applies `tests/cases/model_bit_order.patch`, a deliberate test bug that reverses the code's bit order, to a copy and requires the testbench to fail. `make model-sweeps` runs the model over all 64 codes at every corner.
 
@@ -148,12 +149,12 @@ The script prints each rule's worst figure and its location. It exits 1 on a vio
 
 ## Use
 
-The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module, and the model and its tests need Icarus Verilog 13 (`iverilog`, `vvp`).
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module, and the model, its bench and their tests need Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs where it is missing.
 
     make sim     # the whole filter at tt: its tuned corner, THD, and the plain copy's THD
     make test    # unit tests, the layout rules, then signoff run on both configurations
 
-`make model` runs the model's testbench against the corner files in MODEL_CORNERS. `make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`, and `make layout` the array's GDS. `make rules` measures the layout rules on `build/layout/rarray.gds`.
+`make model` runs the model's testbench against the corner files in MODEL_CORNERS (the test corner and `model/corners/*.sv`). `make model-corners` runs the `model` bench at the five corners and copies its corner files into `model/corners/`. `make model-sweeps` runs the model over all 64 codes at every corner, and `make plots RUN=FOLDER` draws the datasheet's plots from a sign-off folder that holds the `model` and `thd` benches (it needs matplotlib). `make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`, and `make layout` the array's GDS. `make rules` measures the layout rules on `build/layout/rarray.gds`.
 
 Three longer runs stay outside CI, and their results are kept in `doc/runs.md`. Each writes its log into `build/` and takes `JOBS` cores (6 by default).
 

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-The three runs below are too long for CI. Each was made once with the Makefile target named in its heading, on 2026-12-25 on commit e84d82b, with the resistor array extracted from its layout and the other blocks from their schematics. signoff labels such mixed runs schematic. Every figure comes from the transistors, none from the model.
+The first three runs below are too long for CI. Each was made once with the Makefile target named in its heading, on 2026-12-25 on commit e84d82b, with the resistor array extracted from its layout and the other blocks from their schematics. signoff labels such mixed runs schematic. Their figures come from the transistors, none from the model. The runs of the model follow them.
 
 ## Mismatch of the tuning path (`make tune-mismatch`)
 
@@ -59,3 +59,31 @@ Thirty fixed-seed mismatch samples of the `thd` testbench at each of the five co
 | numerical floor (dB) | | -158.0 | -158.2 | -157.9 | -158.1 | -157.9 |
 
 Every one of the 150 samples meets the specification's -55 dB. The worst samples are HD2-dominated, and their HD2 follows the summing-node tone, which the cells' own mismatch leaves there (see the entry on THD under mismatch in `doc/failures.md`). The stretch goal of -65 dB is missed by about half of the samples at ff_cold and by some at tt and ss_cold. CI holds ten of these samples at ff_cold in row thd_mismatch.
+
+## Model corner files (`make model-corners`)
+
+The `model` bench at the five corners, on 2026-12-25 at commit c0049b6, array extracted. It wrote the corner files now in `model/corners/`. The model's figures are tagged model, the transistors' schematic.
+
+| corner | transistors' nearest code | transistors (kHz) | model (kHz) | fc_error_pct, worst of 19 codes | law fit error (%) | W_T1, W_T2 (MHz) | I_STEP (nA) | I_PEDESTAL (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23 | 303.71 | 302.47 | 0.54 | 0.15 | 23.2, 23.7 | 16.71 | 2.066 |
+| ss_cold | 24 | 296.96 | 296.00 | 0.48 | 0.23 | 24.4, 24.9 | 17.02 | 2.555 |
+| ss_hot | 47 | 299.29 | 297.25 | 0.69 | 0.16 | 16.3, 16.7 | 25.64 | 3.527 |
+| ff_cold | 11 | 294.77 | 293.28 | 0.67 | 0.22 | 31.4, 31.8 | 12.54 | 1.380 |
+| ff_hot | 24 | 301.84 | 299.73 | 0.79 | 0.10 | 20.8, 21.0 | 18.89 | 1.885 |
+
+With the planted fault `dac_bit2_gate` applied to a copy at the same commit, `signoff sim` of the `model` bench at tt gave fc_error_pct 9.65%, with the transistors' corner frequency falling from 272.6 kHz at code 19 to 249.8 kHz at code 20, and row model missed.
+
+## Model sweeps (`make model-sweeps`)
+
+The model over all 64 codes at each corner, on the corner files of the run above (model).
+
+| corner | code 0 (kHz) | code 63 (kHz) | nearest code | its error (%) | largest step (%) | least step (%) |
+|---|---|---|---|---|---|---|
+| tt | 137.8 | 637.7 | 23 | 0.82 | 4.53 | 1.40 |
+| ss_cold | 131.4 | 629.2 | 25 | 1.24 | 4.43 | 1.50 |
+| ss_hot | 109.3 | 364.7 | 48 | 0.48 | 3.27 | 1.18 |
+| ff_cold | 173.3 | 1069.1 | 12 | 1.80 | 5.62 | 1.64 |
+| ff_hot | 140.9 | 582.4 | 24 | 0.09 | 4.23 | 1.28 |
+
+Every corner rises with every code. The largest step is from code 0 to 1 and the least from 62 to 63.
