@@ -14,8 +14,8 @@ FIELDS = ("code", "i_cell", "v_c", "g_q", "c_q", "g_in", "c_in", "ratio")
 TRANSISTORS = re.compile(r"^transistors: code (\d+) corner (\S+) Hz\s*$", re.M)
 MODEL_LINE = re.compile(r"^fc code (\d+) = (\S+)\s*$", re.M)
 BLOCK_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 63]
-C1_UNITS = 3
-C2_UNITS = 6
+INTEGRATORS = ROOT / "spice" / "integrators.spice"
+UNIT = re.compile(r"^(xc[12]p)\d+\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.M | re.I)
 TARGET = 300e3
 SPAN = 8
 
@@ -47,6 +47,18 @@ def transistor_table(log):
     if len(found) < 2 * SPAN + 1:
         raise FitError(f"the transistors gave corners at {len(found)} codes, fewer than {2 * SPAN + 1}")
     return found
+
+
+def capacitor_units(text):
+    """Units of C1 and C2 on the p side, each the size of the unit that the block run reads."""
+    counts = {"xc1p": 0, "xc2p": 0}
+    for name, size in UNIT.findall(text):
+        if size.split() != ["w=40.82u", "l=40.82u"]:
+            raise FitError(f"a capacitor unit of {name} is '{size.strip()}', not the 40.82 um square the block run reads")
+        counts[name.lower()] += 1
+    if not all(counts.values()):
+        raise FitError(f"no C1 or C2 units found among the integrators: {counts}")
+    return counts["xc1p"], counts["xc2p"]
 
 
 def overdrive(v_c, v_t, slope):
@@ -103,11 +115,12 @@ def parameters(rows, c_unit, w_t1, w_t2, gain, output_offset, code):
     law_error = max(numpy.max(numpy.abs(g_law / g_in - 1)), numpy.max(numpy.abs((g_law + 1 / (2 * r_gate)) / g_q - 1)))
 
     nearest = min(rows, key=lambda row: abs(row["code"] - code))
+    c1_units, c2_units = capacitor_units(INTEGRATORS.read_text())
     return {
         "I_PEDESTAL": i_pedestal, "I_STEP": i_step, "R_GATE": r_gate,
         "K": k, "V_T": v_t, "SLOPE": slope, "THETA": theta,
         "C_IN": nearest["c_in"], "C_Q": nearest["c_q"],
-        "C1": C1_UNITS * c_unit, "C2": C2_UNITS * c_unit,
+        "C1": c1_units * c_unit, "C2": c2_units * c_unit,
         "W_T1": w_t1, "W_T2": w_t2,
         "GAIN": gain, "OFFSET": output_offset / gain,
     }, law_error * 100

@@ -118,3 +118,14 @@ def test_predicted_code_follows_the_capacitors():
     assert abs(model_fit.predicted_corner(values, code) / 300e3 - 1) < 0.03
     assert model_fit.predicted_code(rows, 2.75e-12) > code
     assert model_fit.predicted_corner(values, 40) > model_fit.predicted_corner(values, 20)
+
+
+def test_capacitor_units_from_the_integrators():
+    assert model_fit.capacitor_units(model_fit.INTEGRATORS.read_text()) == (3, 6)
+    text = ("xc1p1 a b cap_cmim w=40.82u l=40.82u\nxc1p2 a b cap_cmim w=40.82u l=40.82u\n"
+            "xc2p1 c d cap_cmim w=40.82u l=40.82u\n")
+    assert model_fit.capacitor_units(text) == (2, 1)
+    with pytest.raises(model_fit.FitError):
+        model_fit.capacitor_units(text.replace("w=40.82u l=40.82u\nxc2p1", "w=30u l=30u\nxc2p1"))
+    with pytest.raises(model_fit.FitError):
+        model_fit.capacitor_units(text.replace("xc2p1", "xc3p1"))
