@@ -7,14 +7,12 @@ vinn inns 0 dc 1.0 ac -0.5
 .control
 save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
 
-* nineteen codes around the code that the block runs put nearest to 300 kHz,
-* so the transistors' nearest code has eight on either side even one code away
-set centre = @@predicted_code
-let first = max(min($centre - 9, 45), 0)
-let last = $&first + 18
-set first = "$&first"
-set code = "$&first"
-set last = "$&last"
+* the codes from first to last, and the OTAs' gain, DC gain and offset at the
+* centre code when it lies among them
+set centre = @@centre
+set first = @@first
+set code = @@first
+set last = @@last
 while $code <= $last
   alterparam code = $code
   reset
@@ -25,15 +23,17 @@ while $code <= $last
   meas ac corner when response = $&edge
   echo "transistors: code $code corner $&corner Hz"
 
-  * responses at both ends and in the middle, for the datasheet
-  if $code = $first
-    wrdata response_code_$code response
-  end
-  if $code = $centre
-    wrdata response_code_$code response
-  end
-  if $code = $last
-    wrdata response_code_$code response
+  * responses at both ends and in the middle of the first pass, for the datasheet
+  if $centre >= 0
+    if $code = $first
+      wrdata response_code_$code response
+    end
+    if $code = $centre
+      wrdata response_code_$code response
+    end
+    if $code = $last
+      wrdata response_code_$code response
+    end
   end
   if $code = $centre
     * each OTA's gain in place, W_T from the imaginary part of its inverse at 300 kHz

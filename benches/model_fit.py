@@ -191,14 +191,18 @@ def relative_errors(transistors, model):
     return {code: (model[code] - transistors[code]) / transistors[code] * 100 for code in sorted(transistors)}
 
 
-def nearest_code(transistors):
+def span_missing(transistors):
+    """Codes still to run so that the nearest code has SPAN compared codes on either side."""
     code = min(transistors, key=lambda each: abs(transistors[each] - TARGET))
-    below = sum(1 for each in transistors if each < code)
-    above = sum(1 for each in transistors if each > code)
-    if below < min(SPAN, code) or above < min(SPAN, 63 - code):
-        raise FitError(f"the transistors' nearest code {code} has {below} compared codes below and {above} "
-                       f"above, fewer than {SPAN}; the block runs predicted another code")
-    return code
+    wanted = range(max(code - SPAN, 0), min(code + SPAN, 63) + 1)
+    return [each for each in wanted if each not in transistors]
+
+
+def nearest_code(transistors):
+    missing = span_missing(transistors)
+    if missing:
+        raise FitError(f"the transistors' nearest code lacks compared codes {missing}")
+    return min(transistors, key=lambda each: abs(transistors[each] - TARGET))
 
 
 def compare(folder, corner, blocks_log, compare_log, found):

@@ -137,11 +137,21 @@ def post_function(folder, found):
 
 
 def post_model(folder, found):
-    # the block runs pick the codes, the whole filter is then run at them
+    # the block runs pick nineteen codes around the code they put nearest 300 kHz;
+    # where the transistors' own nearest code lacks eight on either side, the
+    # missing codes run in a further process
     blocks = (folder / "model.log").read_text()
-    found["predicted_code"] = model_fit.predicted_code(model_fit.block_table(blocks), found["c_unit_pf"] * 1e-12)
-    compared = simulate("model_compare", folder, found)
+    centre = model_fit.predicted_code(model_fit.block_table(blocks), found["c_unit_pf"] * 1e-12)
+    first = max(min(centre - 9, 63 - 18), 0)
+    compared = simulate("model_compare", folder, dict(found, centre=centre, first=first, last=first + 18))
     found.update(figures(compared))
+    for _ in range(2):
+        missing = model_fit.span_missing(model_fit.transistor_table(compared))
+        if not missing:
+            break
+        compared += simulate("model_compare", folder, dict(found, centre=-1, first=min(missing), last=max(missing)))
+    (folder / "model_compare.log").write_text(compared)
+    found["predicted_code"] = centre
     found.update(model_fit.compare(folder, environment("SIGNOFF_CORNER"), blocks, compared, found))
 
 

@@ -380,8 +380,8 @@ C {lab_pin.sym} 3960 560 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4280 100 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4140 100 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 100 0 0 {name=Mir l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 320 0 0 {name=Mr1 l=7.5u w=6.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 460 0 0 {name=Mr2 l=7.5u w=6.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 320 0 0 {name=Mr1 l=7.5u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 460 0 0 {name=Mr2 l=7.5u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5080 100 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4940 100 0 0 {name=l76 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 5080 320 0 1 {name=l77 sig_type=std_logic lab=vss}

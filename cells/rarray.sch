@@ -26,8 +26,8 @@ C {iopin.sym} 1920 40 0 0 {name=p18 lab=m2}
 C {iopin.sym} 2720 40 0 0 {name=p19 lab=m3}
 C {iopin.sym} -60 0 0 1 {name=p20 lab=vss}
 T {rarray: eight linearized resistor cells, whose gate nodes m0 to m3 are shared by pairs. Typed out by cells/rarray.py. Edit the script rather than this file.} -400 -1100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 1 {name=M0a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 1 {name=M0b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 1 {name=M0a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 1 {name=M0b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 80 -70 80 70 {}
 C {lab_wire.sym} 80 0 0 0 {name=l1 lab=mid0}
 N 120 -100 120 100 {}
@@ -88,8 +88,8 @@ N 240 920 80 920 {}
 N 80 920 80 130 {}
 N 120 0 240 0 {}
 T {cell 0} 120 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -100 0 0 {name=M1a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 100 0 0 {name=M1b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -100 0 0 {name=M1a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 100 0 0 {name=M1b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 560 -70 560 70 {}
 C {lab_wire.sym} 560 0 0 0 {name=l16 lab=mid1}
 N 520 -100 520 100 {}
@@ -155,8 +155,8 @@ N 320 0 400 0 {}
 N 320 0 320 40 {}
 C {lab_pin.sym} 640 0 0 1 {name=l31 lab=vss}
 N 0 0 -60 0 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M2a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 1 {name=M2b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M2a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 1 {name=M2b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 880 -70 880 70 {}
 C {lab_wire.sym} 880 0 0 0 {name=l32 lab=mid2}
 N 920 -100 920 100 {}
@@ -217,8 +217,8 @@ N 1040 920 880 920 {}
 N 880 920 880 130 {}
 N 920 0 1040 0 {}
 T {cell 2} 920 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -100 0 0 {name=M3a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=M3b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -100 0 0 {name=M3a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=M3b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 -70 1360 70 {}
 C {lab_wire.sym} 1360 0 0 0 {name=l47 lab=mid3}
 N 1320 -100 1320 100 {}
@@ -284,8 +284,8 @@ N 1120 0 1200 0 {}
 N 1120 0 1120 40 {}
 C {lab_pin.sym} 1440 0 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 1 {name=M4a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 1 {name=M4b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 1 {name=M4a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 1 {name=M4b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1680 -70 1680 70 {}
 C {lab_wire.sym} 1680 0 0 0 {name=l64 lab=mid4}
 N 1720 -100 1720 100 {}
@@ -346,8 +346,8 @@ N 1840 920 1680 920 {}
 N 1680 920 1680 130 {}
 N 1720 0 1840 0 {}
 T {cell 4} 1720 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -100 0 0 {name=M5a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 100 0 0 {name=M5b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -100 0 0 {name=M5a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 100 0 0 {name=M5b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2160 -70 2160 70 {}
 C {lab_wire.sym} 2160 0 0 0 {name=l79 lab=mid5}
 N 2120 -100 2120 100 {}
@@ -413,8 +413,8 @@ N 1920 0 2000 0 {}
 N 1920 0 1920 40 {}
 C {lab_pin.sym} 2240 0 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1600 0 0 0 {name=l95 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -100 0 1 {name=M6a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 1 {name=M6b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -100 0 1 {name=M6a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 1 {name=M6b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2480 -70 2480 70 {}
 C {lab_wire.sym} 2480 0 0 0 {name=l96 lab=mid6}
 N 2520 -100 2520 100 {}
@@ -475,8 +475,8 @@ N 2640 920 2480 920 {}
 N 2480 920 2480 130 {}
 N 2520 0 2640 0 {}
 T {cell 6} 2520 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -100 0 0 {name=M7a w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 100 0 0 {name=M7b w=6.8u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -100 0 0 {name=M7a w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 100 0 0 {name=M7b w=9u l=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2960 -70 2960 70 {}
 C {lab_wire.sym} 2960 0 0 0 {name=l111 lab=mid7}
 N 2920 -100 2920 100 {}
@@ -543,9 +543,10 @@ N 2720 0 2720 40 {}
 C {lab_pin.sym} 3040 0 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 2400 0 0 0 {name=l127 lab=vss}
 T {Two series halves of a 15 um
-channel, 50 kohm at 0.28 V
-overdrive, 102 um^2 in all
-for vt matching.} -400 -240 0 0 0.2 0.2 {}
+channel, 37.5 kohm at 0.28 V
+overdrive against 10 pF and
+20 pF, 135 um^2 in all for
+vt matching.} -400 -240 0 0 0.2 0.2 {}
 T {Eighth of a 1 Mohm leg,
 straight and 1 um wide for
 matching.} 95 -880 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ that covers it. A second reading of the plan added B1.
      - dc_gain fails
      - Cells with the same terminal voltages share one gate node (m0 to m3), so
        V_c is common within a pair and cancels between the p and n pairs. Cell
-       channel area of 102 um^2.
+       channel area of at least 100 um^2 (135 um^2 as built).
      - ``dc`` bench, row dc_gain, 30 samples
    * - R2
      - The injected tuning current returned through the channels, about 60 mV
@@ -168,3 +168,14 @@ circuit, and the run that covers it.
      - traceability
      - The array's own testbench prints it on the extracted layout.
      - the ``ratio`` testbench in ``signoff/rarray.toml`` (pole_khz)
+   * - D6
+     - The stretch row noise read 65.3 uVrms at ss_hot and 66.7 uVrms at
+       ff_hot with C1 = 7.5 pF, C2 = 15 pF and 6.8 um cells. A ``.noise`` run
+       at ff_hot, code 24, gave the cell channels about 65% of the noise
+       power, OTA1's input pair 14% and the DAC's sinks 10%.
+     - stretch goal
+     - C1 = 10 pF and C2 = 20 pF per side, and each cell's transistors 9 um
+       wide, so the conductance keeps its ratio to the capacitance and every
+       corner keeps its code. The array is drawn again at the new width.
+     - row noise at five corners; the ``ratio`` testbench of
+       ``signoff/rarray.toml`` for the array and its gate-node pole

@@ -8,10 +8,14 @@ set leg_pitch [expr {$segments * $seg_pitch}]
 set legs 16
 set dummy_segments 2
 
-set transistor_y 9.7
-set resistor_y 65.65
+# channel width of each half-cell; the rows above it follow from it
+set channel_w 9.0
+set half_w [expr {$channel_w / 2.0}]
+set transistor_y [expr {6.3 + $half_w}]
+set jog_y [expr {$transistor_y + $half_w + 9.3}]
+set resistor_y [expr {$jog_y + 43.25}]
 set ring_x 106.5
-set ring_top 110.0
+set ring_top [expr {$resistor_y + 44.35}]
 
 # leg centres, also the transistor centres
 proc leg_x {p} {
@@ -75,7 +79,7 @@ proc side {p} {
 # transistor row
 for {set p -1} {$p <= $legs} {incr p} {
     place sg13g2::sg13_hv_nmos mos[expr {$p + 1}] [leg_x $p] $transistor_y \
-        w 6.8 l 7.5 nf 1 m 1 guard 0 topc 0
+        w $channel_w l 7.5 nf 1 m 1 guard 0 topc 0
 }
 
 # resistor row, one generated row of equal segments with two dummies at each end
@@ -89,11 +93,10 @@ set head_high [expr {$resistor_y + 42.465}]
 set gate_track {2.0 3.0 4.0 5.0}
 set mid_track {}
 for {set k 0} {$k < 8} {incr k} {
-    lappend mid_track [expr {$transistor_y + 4.5 + $k}]
+    lappend mid_track [expr {$transistor_y + $half_w + 1.1 + $k}]
 }
-set jog_y 22.4
-set strip_top [expr {$transistor_y + 3.0}]
-set gate_strip [expr {$transistor_y - 3.525}]
+set strip_top [expr {$transistor_y + $half_w - 0.4}]
+set gate_strip [expr {$transistor_y - $half_w - 0.125}]
 
 # serpentine links, ends at the bottom heads
 for {set p 0} {$p < $legs} {incr p} {
@@ -173,8 +176,8 @@ pin vss m1 [expr {-$ring_x}] [expr {$ring_top / 2.0}]
 foreach p [list -1 $legs] {
     set x [leg_x $p]
     set y $transistor_y
-    rect m1 [expr {$x - 4.09}] [expr {$y - 3.63}] [expr {$x + 4.09}] [expr {$y - 3.235}]
-    wire m1 0.3 $x [expr {$y - 3.63}] $x 0
+    rect m1 [expr {$x - 4.09}] [expr {$y - $half_w - 0.23}] [expr {$x + 4.09}] [expr {$y - $half_w + 0.165}]
+    wire m1 0.3 $x [expr {$y - $half_w - 0.23}] $x 0
 }
 
 # dummy segments, both ends on vss

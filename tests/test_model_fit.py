@@ -37,8 +37,8 @@ def test_fit_recovers_the_law():
     assert values["I_STEP"] == pytest.approx(LAW["i_step"], rel=1e-4)
     assert values["R_GATE"] == pytest.approx(LAW["r_gate"], rel=1e-4)
     assert law_error < 0.05
-    assert values["C1"] == pytest.approx(7.5e-12)
-    assert values["C2"] == pytest.approx(15e-12)
+    assert values["C1"] == pytest.approx(10e-12)
+    assert values["C2"] == pytest.approx(20e-12)
     assert values["OFFSET"] == pytest.approx(0.1e-3 / 0.997)
 
 
@@ -121,7 +121,7 @@ def test_predicted_code_follows_the_capacitors():
 
 
 def test_capacitor_units_from_the_integrators():
-    assert model_fit.capacitor_units(model_fit.INTEGRATORS.read_text()) == (3, 6)
+    assert model_fit.capacitor_units(model_fit.INTEGRATORS.read_text()) == (4, 8)
     text = ("xc1p1 a b cap_cmim w=40.82u l=40.82u\nxc1p2 a b cap_cmim w=40.82u l=40.82u\n"
             "xc2p1 c d cap_cmim w=40.82u l=40.82u\n")
     assert model_fit.capacitor_units(text) == (2, 1)
@@ -129,3 +129,12 @@ def test_capacitor_units_from_the_integrators():
         model_fit.capacitor_units(text.replace("w=40.82u l=40.82u\nxc2p1", "w=30u l=30u\nxc2p1"))
     with pytest.raises(model_fit.FitError):
         model_fit.capacitor_units(text.replace("xc2p1", "xc3p1"))
+
+
+def test_span_missing_names_the_codes_to_run():
+    window = {code: 200e3 + 6e3 * code for code in range(17, 36)}
+    assert model_fit.span_missing(window) == list(range(9, 17))
+    window.update({code: 200e3 + 6e3 * code for code in range(9, 17)})
+    assert model_fit.span_missing(window) == []
+    top = {code: 200e3 + 1.6e3 * code for code in range(45, 64)}
+    assert model_fit.span_missing(top) == []

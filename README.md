@@ -8,7 +8,7 @@ The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MO
              +------------------------- R_fb (m0, m1), crossed --------------------+
              |                                                                     |
   inp/inn ---+-- R_in (m0, m1) --+--[ OTA1 ]--- y1 ---+-- R_2 (m2, m3) --[ OTA2 ]--+--- outp/outn
-                                 |   C1 7.5 pF  |     |                  C2 15 pF
+                                 |   C1 10 pF   |     |                  C2 20 pF
                                  +-- R_Q (m2, m3) ----+
                                  |                                  |
                           sinks s1p/s1n                      sinks s2p/s2n
@@ -78,7 +78,7 @@ The filter has no common-mode reference pin. Both OTAs and the bias block's repl
 
 The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand and are their cells' source. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
 
-A cell is one channel of two series sg13_hv_nmos (6.8 um by 7.5 um each, 102 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is 50 kohm at V_c = 1.22 V at tt. The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
+A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is about 37 kohm at V_c = 1.22 V at tt, against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
 
 ### Resistor array layout
 
@@ -86,7 +86,7 @@ The eight cells are drawn as one array by `layout/rarray.tcl`, a Magic script th
 
 ![resistor array](doc/rarray_layout.png)
 
-The sixteen half-cells stand in one row with a dummy transistor at each end. Cell k's first half sits at position k and its second half at position 15 - k, so the row reads 0 to 7 and back, every cell has its centroid at the middle of the row, and the two cells of each gate node stand side by side. The 128 rhigh segments stand in one row above, each leg of eight segments directly above its half-cell and wired as a serpentine, with two dummy segments at each end. The legs are interleaved leg by leg, not segment by segment. Every dummy terminal is tied to vss. A substrate tie ring surrounds the array, and the gate nodes run on Metal3 below the transistor row and the cell midpoints on Metal3 above it. The array is 213.3 um by 110.3 um.
+The sixteen half-cells stand in one row with a dummy transistor at each end. Cell k's first half sits at position k and its second half at position 15 - k, so the row reads 0 to 7 and back, every cell has its centroid at the middle of the row, and the two cells of each gate node stand side by side. The 128 rhigh segments stand in one row above, each leg of eight segments directly above its half-cell and wired as a serpentine, with two dummy segments at each end. The legs are interleaved leg by leg, not segment by segment. Every dummy terminal is tied to vss. A substrate tie ring surrounds the array, and the gate nodes run on Metal3 below the transistor row and the cell midpoints on Metal3 above it. The array is 213.3 um by 112.5 um.
 
 `signoff/rarray.toml` judges the array alone: DRC in the kit's decks, LVS, extraction, and row cell_ratio from the `ratio` testbench (`benches/ratio.spice`) at five corners with 30 mismatch samples. The testbench holds each cell at the filter's terminal voltages with a fixed tuning current into each gate node, and prints the conductance ratio of each input cell to the feedback cell on its gate node, the same for R_Q against R_2 (q_ratio_db), and the lowest pole of the four gate nodes. `signoff/orrery_tune.toml` gives rarray its layout, so every row of the filter runs on the extracted array. The planted fault `dummy_gate_on_m0` straps a dummy's gate to m0 and is caught by LVS.
 
