@@ -32,7 +32,7 @@ With every cell of value R, the transfer function is
 
     H(s) = 1 / (s^2 R^2 C1 C2 + s R C2 + 1)
 
-so the DC gain is 1, f0 = 1 / (2 pi R sqrt(C1 C2)) and Q = sqrt(C1 / C2) = 0.707 with C1 = 7.5 pF and C2 = 15 pF per side. Q rests on a capacitor ratio and the gain on a cell ratio, so only f0 is tuned.
+so the DC gain is 1, f0 = 1 / (2 pi R sqrt(C1 C2)) and Q = sqrt(C1 / C2) = 0.707 with C1 = 10 pF and C2 = 20 pF per side. Q rests on a capacitor ratio and the gain on a cell ratio, so only f0 is tuned.
 
 ## Pins
 
@@ -152,7 +152,7 @@ At the crossings that the ranges allow beyond the five corners (fast and hot at 
 | output noise, worst corner | 66.7 uVrms | ff_hot | same |
 | resistor array | 213.3 um by 110.3 um, 23546 um^2 | drawn with dummies and tie ring | same, extracted |
 
-The noise is an estimate from .noise, since the filter is continuous-time. Only the resistor array is drawn. The integrating capacitors alone take 18 cap_cmim units of 40.82 um by 40.82 um (30000 um^2), and the OTAs, DAC and bias block are not drawn yet.
+The noise is an estimate from .noise, since the filter is continuous-time. Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
 
 ## Real-number model
 
@@ -202,11 +202,11 @@ The `model` bench fits these parameters at each corner. Its block runs hold the 
 
 | corner | transistors' nearest code | transistors (kHz) | model (kHz) | fc_error_pct, worst of 19 codes | W_T1 (MHz) | I_STEP (nA) |
 |---|---|---|---|---|---|---|
-| tt | 23 | 303.71 | 302.47 | 0.54 | 23.2 | 16.71 |
-| ss_cold | 24 | 296.96 | 296.00 | 0.48 | 24.4 | 17.02 |
-| ss_hot | 47 | 299.29 | 297.25 | 0.69 | 16.3 | 25.64 |
-| ff_cold | 11 | 294.77 | 293.28 | 0.67 | 31.4 | 12.54 |
-| ff_hot | 24 | 301.84 | 299.73 | 0.79 | 20.8 | 18.89 |
+| tt | 25 | 296.92 | 295.80 | 0.60 | 22.9 | 16.71 |
+| ss_cold | 27 | 297.20 | 296.21 | 0.58 | 24.1 | 17.03 |
+| ss_hot | 51 | 298.32 | 296.25 | 0.70 | 16.0 | 25.65 |
+| ff_cold | 14 | 305.29 | 304.27 | 0.69 | 31.0 | 12.54 |
+| ff_hot | 27 | 301.24 | 299.48 | 0.69 | 20.5 | 18.89 |
 
 The table is from `make model-corners` on 2026-12-25 at commit c0049b6 (model against schematic with the array extracted). The model reads 0.3% to 0.7% low at the nearest code. The planted fault `dac_bit2_gate`, which wires bit 2's steering switch to d3, moved fc_error_pct at tt from 0.54% to 9.65% (`signoff sim` on a patched copy, commit c0049b6), since the model assumes binary weights.
 
@@ -214,11 +214,11 @@ Over all 64 codes the model gives (`make model-sweeps`, the corner files of the 
 
 | corner | code 0 (kHz) | code 63 (kHz) | nearest code | its error (%) | largest step (%) | least step (%) |
 |---|---|---|---|---|---|---|
-| tt | 137.8 | 637.7 | 23 | 0.82 | 4.53 | 1.40 |
-| ss_cold | 131.4 | 629.2 | 25 | 1.24 | 4.43 | 1.50 |
-| ss_hot | 109.3 | 364.7 | 48 | 0.48 | 3.27 | 1.18 |
-| ff_cold | 173.3 | 1069.1 | 12 | 1.80 | 5.62 | 1.64 |
-| ff_hot | 140.9 | 582.4 | 24 | 0.09 | 4.23 | 1.28 |
+| tt | 120.1 | 613.1 | 26 | 1.19 | 4.98 | 1.46 |
+| ss_cold | 114.1 | 602.7 | 27 | 1.26 | 4.87 | 1.57 |
+| ss_hot | 94.3 | 347.1 | 52 | 0.15 | 3.65 | 1.24 |
+| ff_cold | 152.6 | 1034.1 | 14 | 1.43 | 6.09 | 1.69 |
+| ff_hot | 122.9 | 559.0 | 27 | 0.17 | 4.63 | 1.32 |
 
 The corner frequency rises with every code at every corner. The largest step is from code 0 to code 1 and stays under 7%, and the least is from code 62 to 63.
 
