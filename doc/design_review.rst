@@ -134,11 +134,12 @@ circuit, and the run that covers it.
        feedback cells' conductance through the body effect.
      - thd fails on about four parts in ten at ff_cold
      - The sense strings are sixteen 2 um wide segments per side, which cut
-       the output tone to 0.5 mV or less. Over 30 samples at each corner
-       (``make thd-mismatch``) every sample is at -57.5 dB or lower. A second path
-       remains: the cells' own mismatch turns the differential signal into a
-       common-mode tone at the summing nodes x1 (up to 1.8 mV), which the
-       same body effect turns into HD2. It is listed in ``doc/failures.md``
+       the output tone to 0.5 mV or less (0.72 mV or less with the 10 and
+       20 pF capacitors of D6). Over 30 samples at each corner
+       (``make thd-mismatch``, commit c1c8c82) every sample is at -56.3 dB
+       or lower. A second path remains: the cells' own mismatch turns the
+       differential signal into a common-mode tone at the summing nodes x1
+       (up to 2.9 mV), which the same body effect turns into HD2. It is listed in ``doc/failures.md``
        and measured by ``make thd-mismatch``.
      - row thd_mismatch (ten samples at ff_cold); the ``thd`` testbench
        prints ocm_mv and x1cm_mv; ``make thd-mismatch``
@@ -148,8 +149,10 @@ circuit, and the run that covers it.
        ``rep_g``.
      - tuning margin
      - The bodies of the pedestal converter ``XMp`` and its copy ``XMp2`` sit
-       on their sources, which lifts ``p_gate`` by 0.2 V. ``XMpa2`` keeps at
-       least 227 mV at every corner.
+       on their sources, which lifts ``p_gate`` by 0.2 V. ``XMpa2`` then kept
+       at least 227 mV at every corner. Row bias_saturation, whose least
+       margin takes in ``XMpa2``, reads at least 94.7 mV (ss_cold, at
+       ``XMsn2``) in ``.ci/run`` of commit c1c8c82.
      - the ``tune`` testbench prints bias_margin_mv; row bias_saturation
    * - D4
      - Every leaf schematic was typed from SPICE by a general writer that
@@ -177,5 +180,6 @@ circuit, and the run that covers it.
      - C1 = 10 pF and C2 = 20 pF per side, and each cell's transistors 9 um
        wide, so the conductance keeps its ratio to the capacitance and every
        corner keeps its code. The array is drawn again at the new width.
-     - row noise at five corners; the ``ratio`` testbench of
+     - row noise at five corners (58.3 uVrms at ss_hot and 59.3 uVrms at
+       ff_hot in ``.ci/run`` of commit c1c8c82); the ``ratio`` testbench of
        ``signoff/rarray.toml`` for the array and its gate-node pole

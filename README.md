@@ -19,38 +19,38 @@ The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MO
 
 ## Results
 
-The table below is typed out by `tools/results.py`. Every row except model is from `.ci/run` of 2026-12-25 on a clean clone of commit 9702b6b with an empty HOME, which took 1199 s. No circuit has changed since. Row model is from `make model-corners` on 2026-12-25 at commit c0049b6, which runs the `model` bench at the five corners. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. The datasheet (`doc/datasheet.md`) gives the same figures with their conditions, the model and the plots.
+The table below is typed out by `tools/results.py`. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS and took 1225 s. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. The datasheet (`doc/datasheet.md`) gives the same figures with their conditions, the model and the plots.
 
-In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model. Every row is met except the stretch row `noise`, which is missed at ss_hot and ff_hot and listed in `signoff/pending`. In the CI run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must. The second circuit fault, `dac_bit2_gate` (bit 2's steering switch wired to d3), is caught by row model: with it applied, fc_error_pct at tt went from 0.54% to 9.65% (`signoff sim` on a patched copy at commit c0049b6).
+In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model. Every row is met, the stretch rows thd_stretch and noise included, and `signoff/pending` is empty. In the CI run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must. The second circuit fault, `dac_bit2_gate` (bit 2's steering switch wired to d3), made row model fail at every corner, with fc_error_pct from 3.72% (ss_hot) to 17.87% (ff_cold) and 10.46% at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| thd | <= -55 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met |
-| thd_gain | >= 10 dB | 24.9 |  |  |  |  | schematic | met |
-| tune_error | <= 3.5 % | 1.24 | 1.01 | 0.242 | 1.74 | 0.614 | schematic | met |
-| tune_step | <= 7 % | 2.65 | 2.66 | 1.44 | 4.2 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.6 | 2.62 | 1.41 | 4.09 | 2.35 | schematic | met |
-| offset | <= 3 mV | 1.86 |  |  |  |  | schematic | met |
-| dc_gain | -0.3 to 0.3 dB | -0.139 | -0.143 | -0.122 | -0.165 | -0.165 | schematic | met |
+| thd | <= -55 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met |
+| thd_gain | >= 10 dB | 23.8 |  |  |  |  | schematic | met |
+| tune_error | <= 3.5 % | 1.02 | 0.931 | 0.55 | 1.77 | 0.413 | schematic | met |
+| tune_step | <= 7 % | 2.7 | 2.67 | 1.45 | 4.14 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
+| offset | <= 3 mV | 1.77 |  |  |  |  | schematic | met |
+| dc_gain | -0.3 to 0.3 dB | -0.142 | -0.145 | -0.125 | -0.167 | -0.167 | schematic | met |
 | power | <= 3 mW | 2.18 |  |  |  |  | schematic | met |
-| thd_stretch | <= -65 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met (stretch) |
-| noise | <= 60 uVrms | 54.5 | 46.5 | 65.3 | 48.3 | 66.7 | schematic | not met (stretch) |
-| function_tt | >= 35 dB | 39.9 |  |  |  |  | schematic | met |
-| function | >= 35 dB | 39.9 | 40.3 | 39.9 | 40.5 | 40 | schematic | met |
-| stability_dm | >= 50 deg | 74.2 | 75.7 | 71.1 | 75.3 | 70.4 | schematic | met |
-| stability_cm | >= 50 deg | 71.1 | 71.6 | 55.8 | 80.7 | 64.5 | schematic | met |
-| startup | <= 50 us | 0.544 | 2.51 | 0.564 | 2.04 | 1.08 | schematic | met |
-| model | <= 2 % | 0.539 | 0.48 | 0.69 | 0.674 | 0.786 | model | met |
-| stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
-| bias_saturation | >= 50 mV | 212 | 93.9 | 204 | 233 | 337 | schematic | met |
-| thd_mismatch | <= -55 dB |  |  |  | -57.5 |  | schematic | met |
-| dc_gain_range | -0.3 to 0.3 dB | -0.0931 | -0.0917 | -0.0907 | -0.106 | -0.128 | schematic | met |
+| thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
+| noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
+| function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
+| function | >= 35 dB | 40.1 | 40.1 | 39.7 | 39.8 | 39.8 | schematic | met |
+| stability_dm | >= 50 deg | 73.4 | 75 | 70.4 | 74.4 | 69.5 | schematic | met |
+| stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
+| startup | <= 50 us | 0.917 | 2.76 | 0.582 | 2.56 | 1.19 | schematic | met |
+| model | <= 2 % | 0.562 | 0.552 | 0.686 | 0.653 | 0.66 | model | met |
+| stability_bias | >= 50 deg | 80.6 | 81.5 | 82.9 | 77.5 | 80.1 | schematic | met |
+| bias_saturation | >= 50 mV | 213 | 94.7 | 217 | 234 | 313 | schematic | met |
+| thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
+| dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
 
-The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 23546 um^2.
+The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| cell_ratio | -0.3 to 0.3 dB | -0.0547 | -0.132 | -0.119 | 0.0257 | 0.0388 | layout | met |
+| cell_ratio | -0.3 to 0.3 dB | 0.064 | 0.144 | 0.122 | -0.0316 | 0.0474 | layout | met |
 
 The longer runs outside CI (THD under mismatch at every corner, the tuning path under mismatch and the crossings) are recorded in `doc/runs.md`.
 

@@ -64,46 +64,46 @@ The five corners of every sign-off run are tt (typical, 3.3 V, 27 C), ss_cold an
 
 At code n each cell carries the tuning current I_cell = I_ped + n I_u, where I_u is a unit current of 10 uA x R_p / R_u (rppd over rhigh) and I_ped comes from a replica of the cell transistor. The two cells of a gate node share 2 I_cell through four rhigh legs of R_h = 1 Mohm, so the control voltage is V_c = I_cell R_h / 2. Because I_u and I_ped both flow through rhigh matched to R_h, V_c is a resistor ratio times a reference voltage, and follows the channel's threshold over process and temperature.
 
-The cell conductance follows V_c, and the corner frequency follows the conductance. One code step moves the corner by 1.4% (ss_hot) to 4.2% (ff_cold), so the nearest code is always within half a step of 300 kHz. The nearest code depends on the corner and on the die.
+The cell conductance follows V_c, and the corner frequency follows the conductance. One code step moves the corner by 1.4% (ss_hot) to 4.1% (ff_cold), so the nearest code is always within half a step of 300 kHz. The nearest code depends on the corner and on the die.
 
 | corner | nearest code | corner frequency (kHz) | error (%) | step to the neighbours (%) | nearest code of the model |
 |---|---|---|---|---|---|
-| tt | 23 | 303.7 | 1.24 | 2.60 and 2.65 | 23 |
-| ss_cold | 24 | 297.0 | 1.01 | 2.62 and 2.66 | 25 |
-| ss_hot | 47 | 299.3 | 0.24 | 1.41 and 1.44 | 48 |
-| ff_cold | 11 | 294.8 | 1.74 | 4.09 and 4.20 | 12 |
-| ff_hot | 24 | 301.8 | 0.61 | 2.35 and 2.40 | 24 |
+| tt | 25 | 296.9 | 1.02 | 2.65 and 2.70 | 26 |
+| ss_cold | 27 | 297.2 | 0.93 | 2.62 and 2.67 | 27 |
+| ss_hot | 51 | 298.4 | 0.55 | 1.42 and 1.45 | 52 |
+| ff_cold | 14 | 305.3 | 1.77 | 4.00 and 4.14 | 14 |
+| ff_hot | 27 | 301.2 | 0.41 | 2.36 and 2.40 | 27 |
 
-The transistor figures are from the `tune` testbench in `.ci/run` of commit 9702b6b (schematic, array extracted). The last column is from `make model-sweeps` on the corner files of `make model-corners` at commit c0049b6 (model). Where the model's nearest code differs (ss_cold, ss_hot and ff_cold), the model reads a little low, so its choice is the next code up, whose transistor corner is 304.7, 303.5 and 306.9 kHz.
+The transistor figures are from the `tune` testbench in `.ci/run` of commit c1c8c82 (schematic, array extracted). The last column is from `make model-sweeps` on the corner files that `make model-corners` wrote from the sources of commit ecfa9d5, whose circuits are those of c1c8c82 (model). Where the model's nearest code differs (tt and ss_hot), the model reads a little low, so its choice is the next code up, whose transistor corner is 304.8 and 302.6 kHz (the `model` bench in the same CI run).
 
-A code is chosen once per die. The simplest way is a trim at test: apply a 300 kHz tone and take the code whose gain is nearest to -3 dB against a 10 kHz tone. Where no trim is possible, the code for a known corner can be read from the model's sweep below. Under mismatch at tt the nearest code spread from 18 to 26 over 30 samples (`make tune-mismatch`, commit e84d82b, schematic), so a fixed code is not enough for the 3.5% tuning accuracy.
+A code is chosen once per die. The simplest way is a trim at test: apply a 300 kHz tone and take the code whose gain is nearest to -3 dB against a 10 kHz tone. Where no trim is possible, the code for a known corner can be read from the model's sweep below. Under mismatch at tt the nearest code spread from 21 to 29 over 30 samples (`make tune-mismatch`, commit c1c8c82, schematic), so a fixed code is not enough for the 3.5% tuning accuracy.
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row except model is from `.ci/run` of 2026-12-25 on a clean clone of commit 9702b6b (schematic, array extracted). No circuit has changed since that run. Row model is from `make model-corners` on 2026-12-25 at commit c0049b6 and compares the model with the transistors (model).
+The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS (schematic, array extracted). Row model compares the model with the transistors in the same run and is tagged model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| thd | <= -55 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met |
-| thd_gain | >= 10 dB | 24.9 |  |  |  |  | schematic | met |
-| tune_error | <= 3.5 % | 1.24 | 1.01 | 0.242 | 1.74 | 0.614 | schematic | met |
-| tune_step | <= 7 % | 2.65 | 2.66 | 1.44 | 4.2 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.6 | 2.62 | 1.41 | 4.09 | 2.35 | schematic | met |
-| offset | <= 3 mV | 1.86 |  |  |  |  | schematic | met |
-| dc_gain | -0.3 to 0.3 dB | -0.139 | -0.143 | -0.122 | -0.165 | -0.165 | schematic | met |
+| thd | <= -55 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met |
+| thd_gain | >= 10 dB | 23.8 |  |  |  |  | schematic | met |
+| tune_error | <= 3.5 % | 1.02 | 0.931 | 0.55 | 1.77 | 0.413 | schematic | met |
+| tune_step | <= 7 % | 2.7 | 2.67 | 1.45 | 4.14 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
+| offset | <= 3 mV | 1.77 |  |  |  |  | schematic | met |
+| dc_gain | -0.3 to 0.3 dB | -0.142 | -0.145 | -0.125 | -0.167 | -0.167 | schematic | met |
 | power | <= 3 mW | 2.18 |  |  |  |  | schematic | met |
-| thd_stretch | <= -65 dB | -77.1 | -76.9 | -72.8 | -68 | -72.6 | schematic | met (stretch) |
-| noise | <= 60 uVrms | 54.5 | 46.5 | 65.3 | 48.3 | 66.7 | schematic | not met (stretch) |
-| function_tt | >= 35 dB | 39.9 |  |  |  |  | schematic | met |
-| function | >= 35 dB | 39.9 | 40.3 | 39.9 | 40.5 | 40 | schematic | met |
-| stability_dm | >= 50 deg | 74.2 | 75.7 | 71.1 | 75.3 | 70.4 | schematic | met |
-| stability_cm | >= 50 deg | 71.1 | 71.6 | 55.8 | 80.7 | 64.5 | schematic | met |
-| startup | <= 50 us | 0.544 | 2.51 | 0.564 | 2.04 | 1.08 | schematic | met |
-| model | <= 2 % | 0.539 | 0.48 | 0.69 | 0.674 | 0.786 | model | met |
-| stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
-| bias_saturation | >= 50 mV | 212 | 93.9 | 204 | 233 | 337 | schematic | met |
-| thd_mismatch | <= -55 dB |  |  |  | -57.5 |  | schematic | met |
-| dc_gain_range | -0.3 to 0.3 dB | -0.0931 | -0.0917 | -0.0907 | -0.106 | -0.128 | schematic | met |
+| thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
+| noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
+| function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
+| function | >= 35 dB | 40.1 | 40.1 | 39.7 | 39.8 | 39.8 | schematic | met |
+| stability_dm | >= 50 deg | 73.4 | 75 | 70.4 | 74.4 | 69.5 | schematic | met |
+| stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
+| startup | <= 50 us | 0.917 | 2.76 | 0.582 | 2.56 | 1.19 | schematic | met |
+| model | <= 2 % | 0.562 | 0.552 | 0.686 | 0.653 | 0.66 | model | met |
+| stability_bias | >= 50 deg | 80.6 | 81.5 | 82.9 | 77.5 | 80.1 | schematic | met |
+| bias_saturation | >= 50 mV | 213 | 94.7 | 217 | 234 | 313 | schematic | met |
+| thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
+| dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
 
 | row | conditions |
 |---|---|
@@ -123,36 +123,36 @@ The table gives every row of the specification and the project's own rows, with 
 | thd_mismatch | THD of ten mismatch samples at ff_cold, each at its own nearest code |
 | dc_gain_range | DC gain with the input common mode at 0.975 V and 1.025 V |
 
-The drawn array's own configuration passed DRC and LVS in the same CI run, and its row cell_ratio (conductance ratio of each input cell to its feedback cell, 30 samples at each corner, extracted) was within -0.132 to +0.039 dB against +-0.3 dB.
+The drawn array's own configuration passed DRC and LVS in the same CI run, and its row cell_ratio (conductance ratio of each input cell to its feedback cell, 30 samples at each corner, extracted) was within -0.124 to +0.144 dB against +-0.3 dB. The lowest pole of the four gate nodes on the extracted array was 307 kHz (ff_cold) to 1695 kHz (ss_hot) over those samples, 484 kHz at tt.
 
 ## Distortion, offset and mismatch
 
-THD is mainly HD3 in the nominal circuit (HD3 -77.1 dB and HD2 -115.9 dB at tt, plotted below). Under mismatch, HD2 from the cells' own mismatch dominates. Over 30 fixed-seed samples at each corner (`make thd-mismatch`, commit e84d82b, schematic), the worst THD is:
+THD is mainly HD3 in the nominal circuit (HD3 -75.5 dB and HD2 -117.6 dB at tt in `.ci/run` of c1c8c82, plotted below). Under mismatch, HD2 from the cells' own mismatch dominates. Over 30 fixed-seed samples at each corner (`make thd-mismatch`, commit c1c8c82, schematic), the worst THD is:
 
 | corner | nominal (dB) | worst sample (dB) | worst HD2 (dB) | worst HD3 (dB) | samples above -65 dB |
 |---|---|---|---|---|---|
-| tt | -77.1 | -61.0 | -61.2 | -74.1 | 5 of 30 |
-| ss_cold | -76.9 | -59.7 | -59.8 | -72.5 | 7 of 30 |
-| ss_hot | -72.8 | -65.6 | -66.5 | -72.6 | 0 of 30 |
-| ff_cold | -68.0 | -57.5 | -57.8 | -65.1 | 14 of 30 |
-| ff_hot | -72.6 | -63.1 | -63.7 | -71.9 | 1 of 30 |
+| tt | -75.5 | -60.1 | -60.3 | -73.1 | 6 of 30 |
+| ss_cold | -76.8 | -58.9 | -59.1 | -72.8 | 8 of 30 |
+| ss_hot | -72.4 | -64.6 | -65.3 | -72.3 | 1 of 30 |
+| ff_cold | -68.2 | -56.3 | -57.0 | -64.7 | 20 of 30 |
+| ff_hot | -71.9 | -62.2 | -62.7 | -71.4 | 4 of 30 |
 
-Every sample meets -55 dB. The input-referred offset sigma is 1.86 mV at tt before any trim, and the DC gain stays within -0.165 dB over 30 samples at each corner (the results table).
+Every sample meets -55 dB, the worst by 1.3 dB. The input-referred offset sigma is 1.77 mV at tt before any trim, and the DC gain stays within -0.167 dB over 30 samples at each corner (the results table).
 
-The tuning path was run under mismatch with 30 samples at tt and ff_cold (`make tune-mismatch`, commit e84d82b, schematic). The nearest code spread from 18 to 26 at tt and 8 to 14 at ff_cold, the worst error of the nearest code was 1.35% and 1.95%, and the steps to the neighbours stayed between 2.44% and 4.55%. The DNL of the current into a gate node was within -0.38 to +0.41 LSB, and every sample was monotonic around its nearest code.
+The tuning path was run under mismatch with 30 samples at tt and ff_cold (`make tune-mismatch`, commit c1c8c82, schematic). The nearest code spread from 21 to 29 at tt and 10 to 17 at ff_cold, the worst error of the nearest code was 1.32% and 2.01%, and the steps to the neighbours stayed between 2.48% and 5.30%. The DNL of the current into a gate node was within -0.38 to +0.41 LSB, and every sample was monotonic around its nearest code.
 
-At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit e84d82b, schematic), every row held. The least margins were the common-mode phase margin at 55.7 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
+At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit c1c8c82, schematic), every row held. The least margins were the common-mode phase margin at 55.3 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
 
 ## Power, noise and area
 
 | figure | value | condition | run |
 |---|---|---|---|
-| supply power | 2.18 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of 9702b6b, schematic |
-| output noise, 1 Hz to 300 kHz | 54.5 uVrms | tt, nearest code | same |
-| output noise, worst corner | 66.7 uVrms | ff_hot | same |
-| resistor array | 213.3 um by 110.3 um, 23546 um^2 | drawn with dummies and tie ring | same, extracted |
+| supply power | 2.18 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of c1c8c82, schematic |
+| output noise, 1 Hz to 300 kHz | 48.8 uVrms | tt, nearest code | same |
+| output noise, worst corner | 59.3 uVrms | ff_hot, code 27 | same |
+| resistor array | 213.3 um by 112.5 um, 24016 um^2 | drawn with dummies and tie ring | same, extracted |
 
-The noise is an estimate from .noise, since the filter is continuous-time. Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
+The noise is an estimate from .noise, since the filter is continuous-time. The stretch goal of 60 uVrms is met at every corner, by 0.7 uVrms at ff_hot and 1.7 uVrms at ss_hot, where the cells' channels give most of the noise (`doc/failures.md`). Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
 
 ## Real-number model
 
@@ -202,15 +202,15 @@ The `model` bench fits these parameters at each corner. Its block runs hold the 
 
 | corner | transistors' nearest code | transistors (kHz) | model (kHz) | fc_error_pct, worst of 19 codes | W_T1 (MHz) | I_STEP (nA) |
 |---|---|---|---|---|---|---|
-| tt | 25 | 296.92 | 295.80 | 0.60 | 22.9 | 16.71 |
-| ss_cold | 27 | 297.20 | 296.21 | 0.58 | 24.1 | 17.03 |
-| ss_hot | 51 | 298.32 | 296.25 | 0.70 | 16.0 | 25.65 |
-| ff_cold | 14 | 305.29 | 304.27 | 0.69 | 31.0 | 12.54 |
-| ff_hot | 27 | 301.24 | 299.48 | 0.69 | 20.5 | 18.89 |
+| tt | 25 | 296.92 | 295.89 | 0.56 | 22.9 | 16.71 |
+| ss_cold | 27 | 297.20 | 296.29 | 0.55 | 24.1 | 17.03 |
+| ss_hot | 51 | 298.35 | 296.30 | 0.69 | 16.0 | 25.65 |
+| ff_cold | 14 | 305.30 | 304.42 | 0.65 | 31.0 | 12.54 |
+| ff_hot | 27 | 301.24 | 299.59 | 0.66 | 20.5 | 18.89 |
 
-The table is from `make model-corners` on 2026-12-25 at commit c0049b6 (model against schematic with the array extracted). The model reads 0.3% to 0.7% low at the nearest code. The planted fault `dac_bit2_gate`, which wires bit 2's steering switch to d3, moved fc_error_pct at tt from 0.54% to 9.65% (`signoff sim` on a patched copy, commit c0049b6), since the model assumes binary weights.
+The table is from the `model` bench in `.ci/run` of commit c1c8c82 (model against schematic with the array extracted). The model reads 0.3% to 0.7% low at the nearest code. The corner files in `model/corners/` were written by `make model-corners` from the sources of commit ecfa9d5, which hold the same circuits; that run gave the same codes and fc_error_pct within 0.04 points. In the same CI run the planted fault `dac_bit2_gate`, which wires bit 2's steering switch to d3, moved fc_error_pct to 10.46% at tt, 10.36% at ss_cold, 3.72% at ss_hot, 17.87% at ff_cold and 9.33% at ff_hot, and row model failed at every corner, since the model assumes binary weights.
 
-Over all 64 codes the model gives (`make model-sweeps`, the corner files of the run above, model):
+Over all 64 codes the model gives (`make model-sweeps` on the corner files of `make model-corners` at ecfa9d5, model):
 
 | corner | code 0 (kHz) | code 63 (kHz) | nearest code | its error (%) | largest step (%) | least step (%) |
 |---|---|---|---|---|---|---|
@@ -234,12 +234,12 @@ The corner frequency rises with every code at every corner. The largest step is 
 
 ![resistor array layout](rarray_layout.png)
 
-The frequency response (codes 14, 23 and 32 at tt) and the transistor points of the corner-frequency plot are from the `model` bench in `make model-corners` at commit c0049b6 (schematic, array extracted), and the model's lines from `make model-sweeps` on the corner files of that run (model). The THD spectrum is the `thd` testbench's record at tt in `.ci/run` of commit 9702b6b (schematic, array extracted). The layout plot is the array's GDS from `make layout`. `make plots` draws the first three from a run folder with the `model` and `thd` benches and the model sweeps, and `make layout-png` the last.
+The frequency response (codes 17, 26 and 35 at tt, the code the block runs predict and nine either side) and the transistor points of the corner-frequency plot are from the `model` bench in `.ci/run` of commit c1c8c82 (schematic, array extracted), and the model's lines from `make model-sweeps` on the corner files of `make model-corners` at ecfa9d5 (model). The THD spectrum is the `thd` testbench's record at tt in the same CI run (schematic, array extracted). The layout plot is the array's GDS from `make layout` at ecfa9d5. `make plots` draws the first three from a run folder with the `model` and `thd` benches and the model sweeps, and `make layout-png` the last.
 
 ## Known limits
 
-- The output noise stretch goal of 60 uVrms is missed at ss_hot (65.3 uVrms) and ff_hot (66.7 uVrms). The cells' channel noise and OTA1's input pair lead, and the integrated noise falls only as the square root of the integrating capacitance, so meeting it at 125 C would take about a quarter more capacitance and cell conductance.
-- The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by about half of the mismatch samples at ff_cold. The HD2 comes from a 20 kHz common-mode tone of up to 2.4 mV on the summing nodes, a sum of many small cell mismatches.
+- The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
+- The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The code must be trimmed per die. A fixed code per corner does not hold 3.5% under mismatch.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.

@@ -92,7 +92,7 @@ A square law with mobility reduction fitted the block runs' cell conductance aga
 ## Output noise over the stretch goal at the hot corners
 The stretch row noise (60 uVrms from 1 Hz to 300 kHz) read 65.3 uVrms at ss_hot and 66.7 uVrms at ff_hot with C1 = 7.5 pF, C2 = 15 pF and 6.8 um cells. A `.noise` run of the filter at ff_hot, code 24 (array extracted, made by hand from the model bench's header and netlist at commit c0049b6), split the output noise by device. Of ngspice's per-device figures, the cell channels give 65%, OTA1's input pair 14% (about half of it flicker), the DAC's sinks on the summing nodes 10%, OTA1's loads 4%, the cells' rhigh legs 4% and OTA2 3%. Those figures add to more than the total, because each device's figure includes its correlated drain and induced-gate noise. Halving OTA1's flicker and the sinks' noise would remove about 8% of the noise power, which gives about 64 uVrms. The channels' share falls only with more integrating capacitance at the same corner frequency, so the stretch goal at 125 C needs about a quarter more capacitance and cell conductance, which means a new cell size and a new array layout.
 
-Attempt 1, kept: C1 from 7.5 pF to 10 pF and C2 from 15 pF to 20 pF per side (four and eight units), and each cell's two transistors from 6.8 um to 9 um wide, so the conductance keeps its ratio to the capacitance and every corner keeps its code. The rhigh legs, DAC and OTAs are unchanged. With the array from its schematic and the bias block's replica still 6.8 um wide, `signoff sim` of `noise` gave 58.3 uVrms at ss_hot and 59.3 uVrms at ff_hot, and `tune`, `thd` and `stability` at the five corners held every row (THD -67.5 dB at ff_cold, common-mode phase margin 55.4 deg at ss_hot). The array's layout script now takes the channel width as a parameter, and the gate node's pole on the extracted array fell from 422 kHz to 307 kHz at ff_cold. The replica of the cell in the bias block (`Mr1`, `Mr2`) then took the cells' 9 um width at the same 0.4 uA feed, so it keeps the cell's geometry; its lower current density lowers the pedestal a little, and `signoff sim` of `tune` moved the nearest code from 23 to 25 at tt and to 51 at ss_hot, with the pedestal amplifier's margin at 212.9 mV (tt) and 216.8 mV (ss_hot).
+Attempt 1, kept: C1 from 7.5 pF to 10 pF and C2 from 15 pF to 20 pF per side (four and eight units), and each cell's two transistors from 6.8 um to 9 um wide, so the conductance keeps its ratio to the capacitance and every corner keeps its code. The rhigh legs, DAC and OTAs are unchanged. With the array from its schematic and the bias block's replica still 6.8 um wide, `signoff sim` of `noise` gave 58.3 uVrms at ss_hot and 59.3 uVrms at ff_hot, and `tune`, `thd` and `stability` at the five corners held every row (THD -67.5 dB at ff_cold, common-mode phase margin 55.4 deg at ss_hot). The array's layout script now takes the channel width as a parameter, and the gate node's pole on the extracted array fell from 422 kHz to 307 kHz at ff_cold. The replica of the cell in the bias block (`Mr1`, `Mr2`) then took the cells' 9 um width at the same 0.4 uA feed, so it keeps the cell's geometry; its lower current density lowers the pedestal a little, and `signoff sim` of `tune` moved the nearest code from 23 to 25 at tt and to 51 at ss_hot, with the bias block's least saturation margin at 212.9 mV (tt) and 216.8 mV (ss_hot). In `.ci/run` of commit c1c8c82, with the array extracted, the noise read 58.3 uVrms at ss_hot and 59.3 uVrms at ff_hot, and every row was met. The change cost some THD under mismatch: `make thd-mismatch` at c1c8c82 gave a worst sample of -56.3 dB at ff_cold against -57.5 dB before, with 20 of 30 samples there above -65 dB against 14 (`doc/runs.md`).
 
 ## Operating points that took nine seconds each
 With the wider cells, `.ci/run` of commit ecfa9d5 passed but took 2048 s, over its 30 minutes; the `dc` bench's 150 mismatch runs took 7100 s of the 12500 s of simulation. Each operating point took about 3200 Newton iterations: Newton from the nodesets, dynamic gmin stepping and true gmin stepping all ended in NaN at the first iteration, and only source stepping then converged. With the OTAs' rppd zero resistors replaced by ideal resistors in a copy of the deck, dynamic gmin stepping completed, so the NaN comes from those resistors' model at the first iteration. The fix is `gminsteps=0 noopiter` in the filter's simulator options, which goes straight to source stepping: one `dc` run (tt, seed 2, one thread) took 20.9 s against 95.6 s, with the same code and figures within 3e-5 dB and 1e-5 mV. At ss_cold and ff_cold with seed 3, source stepping fails as well and ngspice falls back to its transient operating point, as it did before the change; the figures of those runs agreed with the earlier ones to the same digits.

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-The first three runs below are too long for CI. Each was made once with the Makefile target named in its heading, on 2026-12-25 on commit e84d82b, with the resistor array extracted from its layout and the other blocks from their schematics. signoff labels such mixed runs schematic. Their figures come from the transistors, none from the model. The runs of the model follow them.
+The first three runs below are too long for CI. Each was made once with the Makefile target named in its heading, from 2026-12-25 23:48 to 2026-12-26 00:45 on commit c1c8c82 (10 and 20 pF, 9 um cells), with the resistor array extracted from its layout and the other blocks from their schematics. signoff labels such mixed runs schematic. Their figures come from the transistors, none from the model. The runs of the model follow them.
 
 ## Mismatch of the tuning path (`make tune-mismatch`)
 
@@ -8,15 +8,15 @@ Thirty fixed-seed mismatch samples at tt and at ff_cold, the corner with the lea
 
 | figure | limit | tt | ff_cold |
 |---|---|---|---|
-| nearest code | | 18 to 26 | 8 to 14 |
-| corner of the nearest code | | 296.1 to 304.1 kHz | 294.2 to 305.8 kHz |
-| error of the nearest code, worst | at most 3.5 % | 1.35 % | 1.95 % |
-| largest step to a neighbour, worst | at most 7 % | 3.12 % | 4.55 % |
-| smallest step to a neighbour, worst | at least 0 % | 2.44 % | 3.77 % |
+| nearest code | | 21 to 29 | 10 to 17 |
+| corner of the nearest code | | 296.3 to 304.0 kHz | 294.0 to 305.8 kHz |
+| error of the nearest code, worst | at most 3.5 % | 1.32 % | 2.01 % |
+| largest step to a neighbour, worst | at most 7 % | 2.88 % | 5.30 % |
+| smallest step to a neighbour, worst | at least 0 % | 2.48 % | 3.27 % |
 | DNL of the current into m0, worst | above -1 LSB | -0.31 to +0.31 LSB | -0.38 to +0.41 LSB |
 | LSB of the current into m0 | | 32.3 to 34.2 nA | 24.3 to 25.6 nA |
-| DAC compliance, least | | 725 mV | 1177 mV |
-| bias block saturation margin, least | | 207 mV | 228 mV |
+| DAC compliance, least | | 723 mV | 1174 mV |
+| bias block saturation margin, least | | 208 mV | 229 mV |
 
 Every sample is monotonic around its nearest code and every sample meets the tuning rows.
 
@@ -26,21 +26,21 @@ Fast and hot at 3.0 V (ff_hot_low), and each process corner with the passives of
 
 | figure | limit | ff_hot_low | ss_cold_swapped | ss_hot_swapped | ff_cold_swapped | ff_hot_swapped |
 |---|---|---|---|---|---|---|
-| THD (dB) | at most -55 | -72.4 | -72.6 | -71.9 | -72.1 | -73.5 |
-| nearest code | | 24 | 15 | 29 | 20 | 39 |
-| tuning error (%) | at most 3.5 | 1.16 | 0.78 | 0.27 | 1.05 | 0.08 |
-| largest step (%) | at most 7 | 2.43 | 3.72 | 2.13 | 2.93 | 1.65 |
-| smallest step (%) | at least 0 | 2.39 | 3.63 | 2.09 | 2.88 | 1.63 |
-| DAC compliance (mV) | | 476 | 436 | 302 | 1124 | 966 |
-| bias saturation margin (mV) | at least 50 | 335 | 122 | 257 | 207 | 327 |
-| differential phase margin (deg) | at least 50 | 70.3 | 74.9 | 70.1 | 76.3 | 71.4 |
-| common-mode phase margin (deg) | at least 50 | 64.4 | 80.7 | 64.5 | 71.9 | 55.7 |
+| THD (dB) | at most -55 | -71.9 | -71.3 | -71.4 | -71.6 | -73.0 |
+| nearest code | | 28 | 17 | 32 | 22 | 43 |
+| tuning error (%) | at most 3.5 | 1.01 | 0.02 | 0.73 | 1.39 | 0.17 |
+| largest step (%) | at most 7 | 2.39 | 3.75 | 2.13 | 2.98 | 1.65 |
+| smallest step (%) | at least 0 | 2.34 | 3.66 | 2.10 | 2.93 | 1.63 |
+| DAC compliance (mV) | | 466 | 438 | 304 | 1131 | 966 |
+| bias saturation margin (mV) | at least 50 | 311 | 122 | 258 | 208 | 329 |
+| differential phase margin (deg) | at least 50 | 69.5 | 74.0 | 69.2 | 75.5 | 70.7 |
+| common-mode phase margin (deg) | at least 50 | 63.8 | 80.2 | 63.9 | 71.0 | 55.3 |
 | bias loop phase margin (deg) | at least 50 | 80.2 | 78.2 | 80.6 | 80.9 | 82.5 |
-| start-up (us) | at most 50 | 1.06 | 3.84 | 1.18 | 0.43 | 0.59 |
-| DAC DNL, worst (LSB) | | 0.004 | 0.008 | 0.017 | 0.002 | 0.004 |
-| gate node pole, lowest (kHz) | | 607 | 420 | 654 | 694 | 1379 |
+| start-up (us) | at most 50 | 1.20 | 4.31 | 1.30 | 0.75 | 0.64 |
+| DAC DNL, worst (LSB) | | 0.003 | 0.009 | 0.009 | 0.008 | 0.004 |
+| gate node pole, lowest (kHz) | | 478 | 331 | 517 | 547 | 1112 |
 
-The gate node pole comes from the `ratio` testbench of `signoff/rarray.toml` at the same crossings. No block stopped working and no row was missed at a crossing, so no crossing is kept as a row. The least margins are the common-mode phase margin at ff_hot_swapped (55.7 deg) and the bias saturation margin at ss_cold_swapped (122 mV).
+The gate node pole comes from the `ratio` testbench of `signoff/rarray.toml` at the same crossings. No block stopped working and no row was missed at a crossing, so no crossing is kept as a row. The least margins are the common-mode phase margin at ff_hot_swapped (55.3 deg) and the bias saturation margin at ss_cold_swapped (122 mV).
 
 ## THD under mismatch (`make thd-mismatch`)
 
@@ -48,31 +48,34 @@ Thirty fixed-seed mismatch samples of the `thd` testbench at each of the five co
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| THD, nominal (dB) | at most -55 | -77.1 | -76.9 | -72.8 | -68.0 | -72.6 |
-| THD, worst sample (dB) | at most -55 | -61.0 | -59.7 | -65.6 | -57.5 | -63.1 |
-| THD, best sample (dB) | | -79.7 | -77.5 | -72.9 | -69.6 | -72.9 |
-| HD2, worst sample (dB) | | -61.2 | -59.8 | -66.5 | -57.8 | -63.7 |
-| HD3, worst sample (dB) | | -74.1 | -72.5 | -72.6 | -65.1 | -71.9 |
-| samples above -65 dB (stretch) | | 5 of 30 | 7 of 30 | 0 of 30 | 14 of 30 | 1 of 30 |
-| output common-mode tone, largest (mV) | | 0.49 | 0.49 | 0.49 | 0.49 | 0.49 |
-| summing-node common-mode tone, largest (mV) | | 1.77 | 2.10 | 1.15 | 2.36 | 1.34 |
+| THD, nominal (dB) | at most -55 | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 |
+| THD, worst sample (dB) | at most -55 | -60.1 | -58.9 | -64.6 | -56.3 | -62.2 |
+| THD, best sample (dB) | | -75.7 | -76.8 | -72.6 | -69.3 | -72.1 |
+| HD2, worst sample (dB) | | -60.3 | -59.1 | -65.3 | -57.0 | -62.7 |
+| HD3, worst sample (dB) | | -73.1 | -72.8 | -72.3 | -64.7 | -71.4 |
+| samples above -65 dB (stretch) | | 6 of 30 | 8 of 30 | 1 of 30 | 20 of 30 | 4 of 30 |
+| nearest code over the samples | | 21 to 29 | 23 to 31 | 47 to 55 | 10 to 17 | 24 to 29 |
+| output common-mode tone, largest (mV) | | 0.72 | 0.72 | 0.72 | 0.72 | 0.72 |
+| summing-node common-mode tone, largest (mV) | | 2.17 | 2.53 | 1.41 | 2.86 | 1.65 |
 | numerical floor (dB) | | -158.0 | -158.2 | -157.9 | -158.1 | -157.9 |
 
-Every one of the 150 samples meets the specification's -55 dB. The worst samples are HD2-dominated, and their HD2 follows the summing-node tone, which the cells' own mismatch leaves there (see the entry on THD under mismatch in `doc/failures.md`). The stretch goal of -65 dB is missed by about half of the samples at ff_cold and by some at tt and ss_cold. CI holds ten of these samples at ff_cold in row thd_mismatch.
+Every one of the 150 samples meets the specification's -55 dB, the worst by 1.3 dB (ff_cold, seed 30). The worst samples are HD2-dominated, and their HD2 follows the summing-node tone, which the cells' own mismatch leaves there (see the entry on THD under mismatch in `doc/failures.md`). The stretch goal of -65 dB is missed by two thirds of the samples at ff_cold and by some at every other corner. CI holds ten of these samples at ff_cold in row thd_mismatch (worst -59.3 dB in `.ci/run` of c1c8c82).
+
+With 10 and 20 pF and 9 um cells these figures are worse than with 7.5 and 15 pF and 6.8 um cells (`make thd-mismatch` at commit e84d82b): the worst sample at ff_cold went from -57.5 to -56.3 dB, the samples above -65 dB there from 14 to 20, the largest summing-node tone from 2.36 to 2.86 mV and the output tone from 0.49 to 0.72 mV. The cause has not been run down. One candidate, not yet simulated, is the larger integrating capacitors' load on both OTAs, which may lower the gain of their common-mode loops at 20 kHz.
 
 ## Model corner files (`make model-corners`)
 
-The `model` bench at the five corners, on 2026-12-25 at commit c0049b6, array extracted. It wrote the corner files now in `model/corners/`. The model's figures are tagged model, the transistors' schematic.
+The `model` bench at the five corners, on 2026-12-25 on the sources of commit ecfa9d5 (the circuits of c1c8c82; the later commit changed only the simulator's operating-point options), array extracted. It wrote the corner files now in `model/corners/`. The model's figures are tagged model, the transistors' schematic.
 
 | corner | transistors' nearest code | transistors (kHz) | model (kHz) | fc_error_pct, worst of 19 codes | law fit error (%) | W_T1, W_T2 (MHz) | I_STEP (nA) | I_PEDESTAL (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 23 | 303.71 | 302.47 | 0.54 | 0.15 | 23.2, 23.7 | 16.71 | 2.066 |
-| ss_cold | 24 | 296.96 | 296.00 | 0.48 | 0.23 | 24.4, 24.9 | 17.02 | 2.555 |
-| ss_hot | 47 | 299.29 | 297.25 | 0.69 | 0.16 | 16.3, 16.7 | 25.64 | 3.527 |
-| ff_cold | 11 | 294.77 | 293.28 | 0.67 | 0.22 | 31.4, 31.8 | 12.54 | 1.380 |
-| ff_hot | 24 | 301.84 | 299.73 | 0.79 | 0.10 | 20.8, 21.0 | 18.89 | 1.885 |
+| tt | 25 | 296.92 | 295.80 | 0.60 | 0.15 | 22.9, 23.5 | 16.71 | 2.018 |
+| ss_cold | 27 | 297.20 | 296.21 | 0.58 | 0.20 | 24.1, 24.7 | 17.03 | 2.505 |
+| ss_hot | 51 | 298.32 | 296.25 | 0.70 | 0.15 | 16.0, 16.5 | 25.65 | 3.419 |
+| ff_cold | 14 | 305.29 | 304.27 | 0.69 | 0.26 | 31.0, 31.6 | 12.54 | 1.354 |
+| ff_hot | 27 | 301.24 | 299.48 | 0.69 | 0.17 | 20.5, 20.8 | 18.89 | 1.828 |
 
-With the planted fault `dac_bit2_gate` applied to a copy at the same commit, `signoff sim` of the `model` bench at tt gave fc_error_pct 9.65%, with the transistors' corner frequency falling from 272.6 kHz at code 19 to 249.8 kHz at code 20, and row model missed.
+The planted fault `dac_bit2_gate` ran in `.ci/run` of commit c1c8c82: fc_error_pct read 10.46% at tt, 10.36% at ss_cold, 3.72% at ss_hot, 17.87% at ff_cold and 9.33% at ff_hot, and row model failed at every corner.
 
 ## Model sweeps (`make model-sweeps`)
 
@@ -80,10 +83,10 @@ The model over all 64 codes at each corner, on the corner files of the run above
 
 | corner | code 0 (kHz) | code 63 (kHz) | nearest code | its error (%) | largest step (%) | least step (%) |
 |---|---|---|---|---|---|---|
-| tt | 137.8 | 637.7 | 23 | 0.82 | 4.53 | 1.40 |
-| ss_cold | 131.4 | 629.2 | 25 | 1.24 | 4.43 | 1.50 |
-| ss_hot | 109.3 | 364.7 | 48 | 0.48 | 3.27 | 1.18 |
-| ff_cold | 173.3 | 1069.1 | 12 | 1.80 | 5.62 | 1.64 |
-| ff_hot | 140.9 | 582.4 | 24 | 0.09 | 4.23 | 1.28 |
+| tt | 120.1 | 613.1 | 26 | 1.19 | 4.98 | 1.46 |
+| ss_cold | 114.1 | 602.7 | 27 | 1.26 | 4.87 | 1.57 |
+| ss_hot | 94.3 | 347.1 | 52 | 0.15 | 3.65 | 1.24 |
+| ff_cold | 152.6 | 1034.1 | 14 | 1.43 | 6.09 | 1.69 |
+| ff_hot | 122.9 | 559.0 | 27 | 0.17 | 4.63 | 1.32 |
 
 Every corner rises with every code. The largest step is from code 0 to 1 and the least from 62 to 63.
