@@ -12,8 +12,8 @@ PAIR_PITCH = 800
 PLAIN_PITCH = 360
 STEP = 100
 
-CHANNEL_REASON = ("Two series halves of a 15 um channel, 37.5 kohm at 0.28 V overdrive "
-                  "against 10 pF and 20 pF, 135 um^2 in all for vt matching.")
+CHANNEL_REASON = ("Two series halves of a 15 um channel, 9 um wide so the conductance "
+                  "suits 10 pF and 20 pF at 300 kHz; 135 um^2 in all for vt matching.")
 LEG_REASON = "Eighth of a 1 Mohm leg, straight and 1 um wide for matching."
 TYPED = "Typed out by cells/rarray.py. Edit the script rather than this file."
 

@@ -543,10 +543,10 @@ N 2720 0 2720 40 {}
 C {lab_pin.sym} 3040 0 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 2400 0 0 0 {name=l127 lab=vss}
 T {Two series halves of a 15 um
-channel, 37.5 kohm at 0.28 V
-overdrive against 10 pF and
-20 pF, 135 um^2 in all for
-vt matching.} -400 -240 0 0 0.2 0.2 {}
+channel, 9 um wide so the
+conductance suits 10 pF and
+20 pF at 300 kHz; 135 um^2
+in all for vt matching.} -400 -240 0 0 0.2 0.2 {}
 T {Eighth of a 1 Mohm leg,
 straight and 1 um wide for
 matching.} 95 -880 0 0 0.2 0.2 {}

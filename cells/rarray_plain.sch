@@ -129,7 +129,7 @@ T {cell 7} 2580 -300 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2720 0 0 1 {name=l15 lab=vss}
 N -60 260 2600 260 {}
 T {Two series halves of a 15 um
-channel, 37.5 kohm at 0.28 V
-overdrive against 10 pF and
-20 pF, 135 um^2 in all for
-vt matching.} -400 -240 0 0 0.2 0.2 {}
+channel, 9 um wide so the
+conductance suits 10 pF and
+20 pF at 300 kHz; 135 um^2
+in all for vt matching.} -400 -240 0 0 0.2 0.2 {}

@@ -78,7 +78,7 @@ The filter has no common-mode reference pin. Both OTAs and the bias block's repl
 
 The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand and are their cells' source. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
 
-A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. It is about 37 kohm at V_c = 1.22 V at tt, against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
+A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. At tt and V_c of about 1.21 V the `ratio` testbench read 39.1 to 39.7 kohm per cell over 30 samples (`.ci/run` of commit c1c8c82, extracted), against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
 
 ### Resistor array layout
 
