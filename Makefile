@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-CELLS := ota rarray tune_dac bias rarray_plain
+CELLS := ota rarray tune_dac bias rarray_plain shift shift_down inject compar
 PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -8,7 +8,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; se
 PYTHON ?= python3
 CONFIG := signoff/orrery_tune.toml
 
-.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch rules model model-corners model-sweeps plots clean
+.PHONY: all netlists schematics sim test unit signoff cells crossings tune-mismatch thd-mismatch autotune-mismatch rules model model-corners model-sweeps plots clean
 
 all: netlists
 
@@ -31,7 +31,7 @@ build/schematics/tune_dac.sch: cells/tune_dac.py cells/sheet.py
 	@mkdir -p build/schematics
 	$(PYTHON) cells/tune_dac.py build/schematics
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) compare --corner tt
 
 unit:
@@ -108,6 +108,9 @@ crossings: netlists layout
 
 tune-mismatch: netlists layout
 	signoff sim make/extra.toml tune dnl --corner tt,ff_cold --samples 30 -j $(JOBS) --out build/tune-mismatch 2>&1 | tee build/tune-mismatch.log
+
+autotune-mismatch: netlists layout
+	signoff sim $(CONFIG) autotune --corner tt,ff_cold --samples 30 -j $(JOBS) --out build/autotune-mismatch 2>&1 | tee build/autotune-mismatch.log
 
 thd-mismatch: netlists layout
 	signoff sim $(CONFIG) thd --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/thd-mismatch 2>&1 | tee build/thd-mismatch.log

@@ -1,25 +1,36 @@
 * orrery-tune bench fixture
 
-* supply and reference current
-* start is the supply's share at time zero; the start-up bench sets it to 0
+* supplies and reference current
+* start is the supplies' share at time zero; the start-up bench sets it to 0
 .param start=1 ramp=10u
 vsup vdd 0 dc {vdd} pwl(0 {vdd*start} {ramp} {vdd})
+vdsup dvdd 0 dc {dvdd} pwl(0 {dvdd*start} {ramp} {dvdd})
 iiref vdd iref 10u
 
-* code pins, driven at VDD CMOS levels through 1 kohm
+* code at the logic's levels through 1 kohm, as a standard cell drives it
 .param code=32
-vd0 d0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vd1 d1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd2 d2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd3 d3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd4 d4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd5 d5s 0 {vdd*(floor(code/32)-2*floor(code/64))}
-rd0 d0s d0 1k
-rd1 d1s d1 1k
-rd2 d2s d2 1k
-rd3 d3s d3 1k
-rd4 d4s d4 1k
-rd5 d5s d5 1k
+vc0 c0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
+vc1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+vc2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+vc3 c3s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+vc4 c4s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
+vc5 c5s 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+rc0 c0s c0 1k
+rc1 c1s c1 1k
+rc2 c2s c2 1k
+rc3 c3s c3 1k
+rc4 c4s c4 1k
+rc5 c5s c5 1k
+
+* search controls held low by the logic, decision into a standard cell input
+rtone_en tone_en 0 1k
+rtone_hp tone_hp 0 1k
+rtone_hn tone_hn 0 1k
+rtone_l tone_l 0 1k
+rcmp_en cmp_en 0 1k
+rcmp_s cmp_s 0 1k
+rcmp_d cmp_d 0 1k
+ccmp_out cmp_out 0 5f
 
 * input through 100 ohm per side, ADC sampling capacitors on the outputs
 rinp inps inp 100
@@ -27,7 +38,8 @@ rinn inns inn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut vdd 0 inp inn outp outn iref d0 d1 d2 d3 d4 d5 orrery_tune
+xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
++ tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d cmp_out orrery_tune
 
 * The operating point can fail from a cold guess at some codes, so start it near
 * the signal common mode, the OTA bias diodes and a typical gate node.

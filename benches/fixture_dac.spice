@@ -2,24 +2,31 @@
 * 1.0 V common mode as in the filter at rest
 
 vsup vdd 0 dc {vdd}
+vdsup dvdd 0 dc {dvdd}
 iiref vdd iref 10u
 vcm cm 0 1.0
 
 .param code=32
-vd0 d0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vd1 d1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd2 d2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd3 d3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd4 d4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd5 d5s 0 {vdd*(floor(code/32)-2*floor(code/64))}
-rd0 d0s d0 1k
-rd1 d1s d1 1k
-rd2 d2s d2 1k
-rd3 d3s d3 1k
-rd4 d4s d4 1k
-rd5 d5s d5 1k
+vc0 c0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
+vc1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+vc2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+vc3 c3s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+vc4 c4s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
+vc5 c5s 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+rc0 c0s c0 1k
+rc1 c1s c1 1k
+rc2 c2s c2 1k
+rc3 c3s c3 1k
+rc4 c4s c4 1k
+rc5 c5s c5 1k
+xshift0 vdd dvdd 0 c0 d0 d0_b shift
+xshift1 vdd dvdd 0 c1 d1 d1_b shift
+xshift2 vdd dvdd 0 c2 d2 d2_b shift
+xshift3 vdd dvdd 0 c3 d3 d3_b shift
+xshift4 vdd dvdd 0 c4 d4 d4_b shift
+xshift5 vdd dvdd 0 c5 d5 d5_b shift
 
-xbias vdd 0 iref cm ib1 ib2 iu iped bias
+xbias vdd 0 iref cm ib1 ib2 iu iped itone icmp bias
 xdac vdd 0 iu iped d0 d1 d2 d3 d4 d5 m0 m1 m2 m3 cm cm cm cm tune_dac
 xcells cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm m0 m1 m2 m3 0 rarray
 * the OTAs' bias diodes

@@ -4,19 +4,26 @@ orrery-tune model parameters from the tuning path and the capacitors
 * bias, DAC and array as in the filter, every cell end held at the 1.0 V common
 * mode; the OTAs' bias sinks end on a source near their diode voltage
 vsup vdd 0 {vdd}
+vdsup dvdd 0 {dvdd}
 iiref vdd iref 10u
 vci vci 0 1.0
 vib1 ib1 0 {vdd-1.1}
 vib2 ib2 0 {vdd-1.1}
-xbias vdd 0 iref vci ib1 ib2 iu iped bias
+xbias vdd 0 iref vci ib1 ib2 iu iped itone icmp bias
 
 .param code=32
-vd0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vc0 c0 0 {dvdd*(floor(code/1)-2*floor(code/2))}
+vc1 c1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
+vc2 c2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
+vc3 c3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
+vc4 c4 0 {dvdd*(floor(code/16)-2*floor(code/32))}
+vc5 c5 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+xshift0 vdd dvdd 0 c0 d0 d0_b shift
+xshift1 vdd dvdd 0 c1 d1 d1_b shift
+xshift2 vdd dvdd 0 c2 d2 d2_b shift
+xshift3 vdd dvdd 0 c3 d3 d3_b shift
+xshift4 vdd dvdd 0 c4 d4 d4_b shift
+xshift5 vdd dvdd 0 c5 d5 d5_b shift
 xdac vdd 0 iu iped d0 d1 d2 d3 d4 d5 dm0 dm1 dm2 dm3 x1p x1n x2p x2n tune_dac
 vx1p x1p 0 1.0
 vx1n x1n 0 1.0

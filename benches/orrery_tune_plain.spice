@@ -9,7 +9,7 @@
 
 .subckt orrery_tune_plain vdd vss inp inn outp outn vcm iref vg
 
-xbias vdd vss iref vcm ib1 ib2 iu iped bias
+xbias vdd vss iref vcm ib1 ib2 iu iped itone icmp bias
 * the DAC's iu diode, 16 units of 0.5 um by 10 um
 xmdiodeu iu iu vdd vdd sg13_hv_pmos w=8u l=10u ng=1
 * the DAC's iped diode, 3 units of 2 um by 10 um

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import thd  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import edges  # noqa: E402
 import model_fit  # noqa: E402
 import probes  # noqa: E402
 
@@ -74,9 +75,14 @@ def simulate(bench, folder, found=None):
     (folder / f"{bench}.log").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (bench + '.log')}")
-    problem = FAILURES.search(log)
+    checked = log
+    if bench == "autotune":
+        checked, count = reversals(log)
+        if count:
+            print(f"note: ngspice stepped Icarus back {count} times, each from a falling clock edge")
+    problem = FAILURES.search(checked)
     if problem:
-        line = log[log.rfind("\n", 0, problem.start()) + 1:].split("\n", 1)[0].strip()
+        line = checked[checked.rfind("\n", 0, problem.start()) + 1:].split("\n", 1)[0].strip()
         raise BenchError(f"ngspice reported '{line}'; see {folder / (bench + '.log')}")
     if "Note: Simulation executed from .control section" not in log and "search failed" not in log:
         raise BenchError(f"the control block did not finish; see {folder / (bench + '.log')}")
@@ -155,7 +161,47 @@ def post_model(folder, found):
     found.update(model_fit.compare(folder, environment("SIGNOFF_CORNER"), blocks, compared, found))
 
 
-POST = {"thd": post_thd, "compare": post_compare, "function": post_function, "model": post_model}
+CLOCK_PERIOD = 1 / 3.6e6
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\n", re.M)
+
+
+def reversals(log):
+    """The log without Icarus's time reversals, each checked to fall on a falling clock edge.
+
+    When ngspice rejects the step that crossed a falling clock edge it steps back
+    before an event that Icarus has already taken. The logic acts on rising edges
+    only, so such a reversal changes nothing; one anywhere else fails the run.
+    """
+    count = 0
+    for match in REVERSAL.finditer(log):
+        phase = float(match[1]) / CLOCK_PERIOD % 1
+        if abs(phase - 0.5) > 1e-3:
+            raise BenchError(f"Icarus was stepped back from {match[1]} s, which is not a falling clock edge")
+        count += 1
+    return REVERSAL.sub("", log), count
+
+
+def pre_autotune(folder):
+    # the logic runs inside ngspice through d_cosim, which loads this compiled image
+    sources = [ROOT / "rtl" / "autotune.sv", ROOT / "benches" / "autotune_cosim.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "autotune.vvp"), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
+
+
+def post_autotune(folder, found):
+    time, columns = edges.read(folder / "autotune_edges.txt", 12)
+    *signals, vdd, dvdd = columns
+    pairs = list(zip(signals[0::2], signals[1::2]))
+    delays = edges.delays(time, pairs, dvdd[0] / 2, vdd[0] / 2, CLOCK_PERIOD / 2)
+    found["shift_delay_ns"] = 1e9 * delays.max()
+    found["skew_ns"] = 1e9 * (delays.max() - delays.min())
+
+
+PRE = {"autotune": pre_autotune}
+POST = {"thd": post_thd, "compare": post_compare, "function": post_function, "model": post_model,
+        "autotune": post_autotune}
 # a further deck that runs in its own process with the first one's figures; the
 # plain copy has no mismatch draw to keep, and together the two copies made
 # every operating point take ngspice's slowest fallback
@@ -169,6 +215,8 @@ def main():
     bench = sys.argv[1]
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        if bench in PRE:
+            PRE[bench](folder)
         log = simulate(bench, folder)
         for line in log.splitlines():
             if line.startswith("search"):
@@ -186,7 +234,7 @@ def main():
             found.update(figures(later))
         if bench in POST:
             POST[bench](folder, found)
-    except (BenchError, thd.RecordError, model_fit.FitError) as error:
+    except (BenchError, thd.RecordError, model_fit.FitError, edges.EdgeError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

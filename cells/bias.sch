@@ -12,6 +12,8 @@ C {iopin.sym} 840 160 0 0 {name=p4 lab=ib1}
 C {iopin.sym} 1240 240 0 0 {name=p5 lab=ib2}
 C {iopin.sym} 3280 200 0 0 {name=p6 lab=iu}
 C {iopin.sym} 7280 480 0 0 {name=p7 lab=iped}
+C {iopin.sym} 1720 780 0 0 {name=p8 lab=itone}
+C {iopin.sym} 1960 780 0 0 {name=p9 lab=icmp}
 N -200 0 1420 0 {}
 N 1420 0 2320 0 {}
 N 2320 0 3720 0 {}
@@ -551,3 +553,44 @@ T {diode degeneration,
 two segments} 6770 740 0 1 0.22 0.22 {}
 T {output degeneration,
 two segments} 7070 700 0 1 0.22 0.22 {}
+N 1580 870 1580 780 {}
+N 1580 780 1720 780 {}
+N 1540 900 1500 900 {}
+N 1580 900 1640 900 {}
+N 1580 930 1580 940 {}
+N 1580 940 1580 970 {}
+N 1580 1030 1580 1040 {}
+N 1580 1040 1580 1070 {}
+N 1580 1130 1580 1160 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 900 0 0 {name=Mitone l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 900 0 0 {name=l153 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 900 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1580 940 0 0 {name=l155 sig_type=std_logic lab=itone_s}
+C {sg13g2_pr/rppd.sym} 1580 1000 0 0 {name=Ritonea w=1u l=78.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1580 1100 0 0 {name=Ritoneb w=1u l=78.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1580 1040 0 0 {name=l156 sig_type=std_logic lab=itone_m}
+C {lab_pin.sym} 1580 1160 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {tone bias,
+copy of Mref} 1680 840 0 0 0.22 0.22 {}
+T {matches r_p} 1530 980 0 1 0.22 0.22 {}
+N 1820 870 1820 780 {}
+N 1820 780 1960 780 {}
+N 1780 900 1740 900 {}
+N 1820 900 1880 900 {}
+N 1820 930 1820 940 {}
+N 1820 940 1820 970 {}
+N 1820 1030 1820 1040 {}
+N 1820 1040 1820 1070 {}
+N 1820 1130 1820 1160 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=Micmp l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 900 0 0 {name=l158 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1880 900 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1820 940 0 0 {name=l160 sig_type=std_logic lab=icmp_s}
+C {sg13g2_pr/rppd.sym} 1820 1000 0 0 {name=Ricmpa w=1u l=78.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 1100 0 0 {name=Ricmpb w=1u l=78.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1820 1040 0 0 {name=l161 sig_type=std_logic lab=icmp_m}
+C {lab_pin.sym} 1820 1160 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {comparator
+bias, copy
+of Mref} 1920 840 0 0 0.22 0.22 {}
+T {matches r_p} 1770 980 0 1 0.22 0.22 {}

@@ -183,3 +183,92 @@ circuit, and the run that covers it.
      - row noise at five corners (58.3 uVrms at ss_hot and 59.3 uVrms at
        ff_hot in ``.ci/run`` of commit c1c8c82); the ``ratio`` testbench of
        ``signoff/rarray.toml`` for the array and its gate-node pole
+   * - E1
+     - With the inputs undriven until a driver connected at 40 us, the input
+       common mode ran to 3.21 V and the outputs to 2.33 V at tt. ``cm_sense``
+       copies the floating inputs to ``vci``, and the cells carry that level
+       back to the inputs.
+     - start-up fails in use
+     - An rhigh divider of about 100 kohm Thevenin holds each input near
+       0.3 vdd. A pull of ``vci`` alone leaves the loop a gain near 1 (see
+       ``doc/failures.md``).
+     - ``startup_undriven`` testbench, rows startup_undriven and
+       undriven_level at five corners; dc_gain_range
+   * - E2
+     - Two tones at 1.00 and 1.98 MHz, 0.5 Vppd each, leave a 20 kHz product
+       at -53.4 dB against 1.0 Vppd, because the gate nodes cannot follow
+       above their pole.
+     - out-of-band linearity
+     - Not built yet. It stands in ``signoff/pending`` as intermodulation.
+     - none yet
+   * - E3
+     - Supply ripple was suspected to modulate V_c and leave sidebands.
+       Measured at -91.9 and -84.0 dBc for 30 mVpp at 1 MHz on vdd.
+     - not a fault
+     - None.
+     - none needed
+   * - S1
+     - Locking on the 90-degree point misses the -3 dB point by 3.1 to 5.8%,
+       because of the OTAs' lag and the cells' capacitance.
+     - search misses 3.5%
+     - The search compares the gain at 300 kHz with the DC gain: a 300 kHz
+       three-level tone and a 75 kHz square tone in the ratio 9 to 7.
+     - rows autotune_error and autotune_time at five corners
+   * - S2
+     - Offsets of the filter and the comparator moved the decision by up to
+       1.4%.
+     - search misses 3.5%
+     - Each decision is the difference of two samples of one auto-zeroed
+       comparator, so both offsets cancel.
+     - row autotune_error; the ``compar`` testbench prints the residual
+       offset
+   * - S3
+     - Shifter skew between the tone and sampling edges moves the decision.
+     - search error by corner
+     - Matched up-shifters for every control; the whole-circuit testbench
+       prints skew_ns.
+     - ``autotune`` testbench (skew_ns), ``shift`` testbench
+   * - S4
+     - No row judged the whole-circuit search, so swapped comparator inputs
+       passed every row.
+     - a broken search passes CI
+     - Rows on the whole-circuit search, the logic testbench judged by the
+       model's -3 dB error, and a planted fault that swaps the comparator's
+       inputs.
+     - rows autotune_error, autotune_time, search_decisions and
+       logic_bench; fault comparator_swap on search_decisions
+   * - S5
+     - The whole-circuit search may cost several times a ``thd`` run.
+     - CI over its aim
+     - The search transient stops at done, and the comparator fault is aimed
+       at the short ``decision`` testbench. The mismatch samples are in
+       ``make autotune-mismatch``.
+     - the time that ``.ci/run`` prints
+   * - C1
+     - Far above 300 kHz a decision on one sampling edge reverses, so a fast
+       die's first trial at code 32 ended the search on code 63.
+     - search fails on fast dies
+     - The first two decisions also compare at the edge two clocks earlier
+       and call the corner high if either comparison does.
+     - the logic testbench at ff_cold with the pedestal moved -3, +3 and +7
+       steps (row logic_bench); the planted bug logic_early_polarity
+   * - C2
+     - A majority of three on every decision took 373 us.
+     - search time
+     - One vote for the first four decisions, a majority of three for the
+       last two and the half code, with no settling period.
+     - rows autotune_time and logic_bench (done within 200 us in the model)
+   * - C3
+     - The outputs swing beyond the characterised 1.0 Vppd at the lowest code
+       the search visits.
+     - swing
+     - Not fixed. The testbench prints the largest swing of the low-pass and
+       band-pass outputs, and the datasheet states it.
+     - ``autotune`` testbench (lowpass_v, bandpass_v)
+   * - C4
+     - The low tone is still 0.5% off its plateau at the crest sample, which
+       pulls every decision low.
+     - small systematic error
+     - The current ratio is 7 to 9 (0.7778), the nearest ratio of small
+       counts to the 0.7787 that takes this in.
+     - row autotune_error

@@ -1,6 +1,6 @@
 * orrery-tune input common-mode sense
 
-.subckt cm_sense inp inn vci vss
+.subckt cm_sense inp inn vci vdd vss
 
 * 16 segments of 2 um by 85 um per side, 0.93 Mohm from each input to vci.
 * Their mismatch turns the differential input into a common-mode tone of
@@ -38,5 +38,31 @@ xrn13 sn12 sn13 vss rhigh w=2u l=85u b=0
 xrn14 sn13 sn14 vss rhigh w=2u l=85u b=0
 xrn15 sn14 sn15 vss rhigh w=2u l=85u b=0
 xrn16 sn15 vci vss rhigh w=2u l=85u b=0
+
+
+* Undriven inputs: each input is held near 0.3 vdd by seven 1 um by 35 um
+* segments to vdd and three to vss, about 100 kohm Thevenin. The injected
+* tuning current leaves the input cells towards the pins, and with no driver
+* nothing else sets the loop's common mode, which then runs to the supply.
+xrup1 vdd up1 vss rhigh w=1u l=35u b=0
+xrup2 up1 up2 vss rhigh w=1u l=35u b=0
+xrup3 up2 up3 vss rhigh w=1u l=35u b=0
+xrup4 up3 up4 vss rhigh w=1u l=35u b=0
+xrup5 up4 up5 vss rhigh w=1u l=35u b=0
+xrup6 up5 up6 vss rhigh w=1u l=35u b=0
+xrup7 up6 inp vss rhigh w=1u l=35u b=0
+xrdp1 inp dp1 vss rhigh w=1u l=35u b=0
+xrdp2 dp1 dp2 vss rhigh w=1u l=35u b=0
+xrdp3 dp2 vss vss rhigh w=1u l=35u b=0
+xrun1 vdd un1 vss rhigh w=1u l=35u b=0
+xrun2 un1 un2 vss rhigh w=1u l=35u b=0
+xrun3 un2 un3 vss rhigh w=1u l=35u b=0
+xrun4 un3 un4 vss rhigh w=1u l=35u b=0
+xrun5 un4 un5 vss rhigh w=1u l=35u b=0
+xrun6 un5 un6 vss rhigh w=1u l=35u b=0
+xrun7 un6 inn vss rhigh w=1u l=35u b=0
+xrdn1 inn dn1 vss rhigh w=1u l=35u b=0
+xrdn2 dn1 dn2 vss rhigh w=1u l=35u b=0
+xrdn3 dn2 vss vss rhigh w=1u l=35u b=0
 
 .ends

@@ -69,3 +69,26 @@ def test_split_refuses_net_without_load():
         probes.split(NETLIST, "amp", ["tail"])
     with pytest.raises(probes.ProbeError):
         probes.split(NETLIST, "missing", ["fb"])
+
+
+def test_reversals_at_falling_edges_pass():
+    period = run.CLOCK_PERIOD
+    log = (f"ok\nError: time reversal ({13.5 * period:.9e}->{13.4 * period:.9e}) in Icarus Shim VPI!\n"
+           f"Error: time reversal ({40.5 * period:.9e}->{40.45 * period:.9e}) in Icarus Shim VPI!\nend\n")
+    checked, count = run.reversals(log)
+    assert count == 2
+    assert "reversal" not in checked
+    assert run.FAILURES.search(checked) is None
+
+
+def test_reversal_at_rising_edge_fails():
+    period = run.CLOCK_PERIOD
+    log = f"Error: time reversal ({14 * period:.9e}->{13.9 * period:.9e}) in Icarus Shim VPI!\n"
+    with pytest.raises(run.BenchError):
+        run.reversals(log)
+
+
+def test_other_errors_still_fail():
+    checked, count = run.reversals("Error: measure done_at failed\n")
+    assert count == 0
+    assert run.FAILURES.search(checked)

@@ -1,20 +1,29 @@
 # orrery-tune
 
-orrery-tune is a tunable, fully differential second-order Butterworth low-pass filter on IHP SG13G2, used as the anti-alias stage ahead of a telemetry ADC. Its corner frequency is set to 300 kHz by a static 6-bit code. It runs from 3.0 to 3.6 V over -40 to 125 C with the signal common mode at 1.0 V, and is built only from sg13_hv devices, rhigh and rppd resistors and cap_cmim capacitors.
+orrery-tune is a tunable, fully differential second-order Butterworth low-pass filter on IHP SG13G2, used as the anti-alias stage ahead of a telemetry ADC. Its corner frequency is tuned to 300 kHz by a 6-bit code, which a start-up search finds after reset or which the static code pins set. It runs from 3.0 to 3.6 V over -40 to 125 C with the signal common mode at 1.0 V. The analog part is built only from sg13_hv devices, rhigh and rppd resistors and cap_cmim capacitors, and the search logic runs on the kit's 1.2 V standard cells from its own supply dvdd.
 
 The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MOS transistors linearized by their own common mode: each cell's gate sits at the midpoint of two matched 1 Mohm rhigh resistors from its drain and source, so the gate drive no longer follows the signal, and a tuning current injected into that midpoint raises the gate by a control voltage V_c. Cells whose ends carry the same voltages share one gate node (m0 to m3). A binary-weighted PMOS current DAC sets V_c, and matched NMOS sinks at the summing nodes return the injected current so that no DC flows through the channels.
+
+The start-up search tunes each die itself. The logic `autotune` injects two tones made from the 3.6 MHz clock as currents into OTA1's summing nodes (`inject`), a 300 kHz three-level tone and a 75 kHz square tone, and a sampling comparator on the outputs (`compar`) decides whether the filter's gain at 300 kHz is above or below 1/sqrt(2) of its DC gain. A successive-approximation search from the MSB then sets the code. Every control passes from dvdd to vdd through a level shifter (`shift`), and the decision comes back through `shift_down`.
 
 ```
              +------------------------- R_fb (m0, m1), crossed --------------------+
              |                                                                     |
   inp/inn ---+-- R_in (m0, m1) --+--[ OTA1 ]--- y1 ---+-- R_2 (m2, m3) --[ OTA2 ]--+--- outp/outn
-                                 |   C1 10 pF   |     |                  C2 20 pF
-                                 +-- R_Q (m2, m3) ----+
-                                 |                                  |
-                          sinks s1p/s1n                      sinks s2p/s2n
-                                 |                                  |
-  d0..d5 ------------> [ tune_dac ] -- m0..m3 --> cell gate nodes
-  iref 10 uA --------> [ bias ] -- iu, iped --> tune_dac;  ib1, ib2 --> OTAs
+                                 |   C1 10 pF   |     |                  C2 20 pF  |
+                                 +-- R_Q (m2, m3) ----+                            |
+                                 |                                  |              |
+                    [ inject ] --+ x1p/x1n                   sinks s2p/s2n   [ compar ]
+                         ^       |                                  |              |
+                         |  sinks s1p/s1n                           |              |
+                         |       |                                  |              |
+  c0..c5 --[ shift ]--> [ tune_dac ] -- m0..m3 --> cell gate nodes                 |
+                         |                                                         |
+  tone_*, cmp_* --[ shift ]---------------------------------------------------------+
+  cmp_out <--[ shift_down ]---------------------------------------------------------+
+  iref 10 uA --> [ bias ] -- iu, iped --> tune_dac;  ib1, ib2 --> OTAs;  itone, icmp
+
+  clk, rst_n, auto, d_in[5:0], cmp_out --> [ autotune ] --> c[5:0], tone_*, cmp_*, done
 ```
 
 ## Results
@@ -58,25 +67,43 @@ The longer runs outside CI (THD under mismatch at every corner, the tuning path 
 
 | block | file | ports |
 |---|---|---|
-| orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd vss inp inn outp outn iref d0 d1 d2 d3 d4 d5 |
-| cm_sense | `spice/cm_sense.spice` | inp inn vci vss |
+| orrery_tune | `spice/orrery_tune.spice` (with `spice/integrators.spice`) | vdd dvdd vss inp inn outp outn iref c0..c5 tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d cmp_out |
+| autotune | `rtl/autotune.sv` | clk rst_n auto d_in[5:0] cmp_out c[5:0] tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d done |
+| cm_sense | `spice/cm_sense.spice` | inp inn vci vdd vss |
 | ota | schematic `cells/ota.sch` | vdd vss inp inn outp outn vcm ib |
 | rarray | schematic `cells/rarray.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 m0..m3 vss |
 | tune_dac | schematic `cells/tune_dac.sch`, typed out by `cells/tune_dac.py` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
-| bias | schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped |
+| bias | schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped itone icmp |
+| shift | schematic `cells/shift.sch` | vdd dvdd vss in out out_b |
+| shift_down | schematic `cells/shift_down.sch` | vdd dvdd vss in out |
+| inject | schematic `cells/inject.sch` | vdd vss ib x1p x1n en en_b hp hp_b hn hn_b l l_b |
+| compar | schematic `cells/compar.sch` | vdd vss ib inp inn en en_b s s_b d d_b out out_b |
 | rarray_plain | schematic `cells/rarray_plain.sch`, typed out by `cells/rarray.py` | a0..a7 b0..b7 vg vss |
 | orrery_tune_plain | `benches/orrery_tune_plain.spice` | vdd vss inp inn outp outn vcm iref vg |
 
+The IP is `orrery_tune` with `autotune` beside it. Its pins:
+
 | pin | use |
 |---|---|
+| vdd | 3.0 to 3.6 V analog supply |
+| dvdd | 1.08 to 1.32 V supply of the logic and the level shifters' inputs |
 | iref | 10 uA reference current into the pin |
-| d0..d5 | static code at VDD CMOS levels, d0 the LSB |
-| inp, inn | input, common mode 0.975 to 1.025 V, which the outputs follow |
+| inp, inn | input, common mode 0.975 to 1.025 V, which the outputs follow; held near 0.3 vdd through about 100 kohm when undriven |
 | outp, outn | low-pass output, drives the ADC's 2 pF per side |
+| clk | 3.6 MHz reference clock of the search |
+| rst_n | asynchronous reset, active low; its release starts the search |
+| auto | high: the search sets the code; low: d_in sets it |
+| d_in[5:0] | static code at dvdd levels, d_in[0] the LSB |
+| c[5:0] | code at dvdd levels, `auto ? search : d_in`, into `orrery_tune` pins c0..c5 |
+| done | high when the search has ended and holds its code |
+
+The tone and comparator controls (tone_en, tone_hp, tone_hn, tone_l, cmp_en, cmp_s, cmp_d, cmp_out) join `autotune` to `orrery_tune` at dvdd levels and are not used outside.
 
 The filter has no common-mode reference pin. Both OTAs and the bias block's replica take their reference from the input common mode, sensed by two strings of sixteen 2 um by 85 um rhigh segments (`cm_sense`), so every cell's ends share one common mode and the DC gain does not depend on the driver's common mode. Row dc_gain_range holds the DC gain at both ends of the input range. The other rows run with the inputs at 1.0 V. The plain-cell copy `orrery_tune_plain` keeps a vcm pin of its own, since it exists only in the comparison testbench, whose inputs sit at exactly 1.0 V.
 
-The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand and are their cells' source. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
+Each input is held near 0.3 vdd by an rhigh divider of about 100 kohm Thevenin in `cm_sense`, so undriven inputs no longer carry the common mode to the supply. The 100 ohm driver sees it as 0.009 dB of gain.
+
+The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand. Those of shift, shift_down, inject and compar are their cells' source as committed. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
 
 A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. At tt and V_c of about 1.21 V the `ratio` testbench read 39.1 to 39.7 kohm per cell over 30 samples (`.ci/run` of commit c1c8c82, extracted), against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
 

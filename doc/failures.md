@@ -96,3 +96,12 @@ Attempt 1, kept: C1 from 7.5 pF to 10 pF and C2 from 15 pF to 20 pF per side (fo
 
 ## Operating points that took nine seconds each
 With the wider cells, `.ci/run` of commit ecfa9d5 passed but took 2048 s, over its 30 minutes; the `dc` bench's 150 mismatch runs took 7100 s of the 12500 s of simulation. Each operating point took about 3200 Newton iterations: Newton from the nodesets, dynamic gmin stepping and true gmin stepping all ended in NaN at the first iteration, and only source stepping then converged. With the OTAs' rppd zero resistors replaced by ideal resistors in a copy of the deck, dynamic gmin stepping completed, so the NaN comes from those resistors' model at the first iteration. The fix is `gminsteps=0 noopiter` in the filter's simulator options, which goes straight to source stepping: one `dc` run (tt, seed 2, one thread) took 20.9 s against 95.6 s, with the same code and figures within 3e-5 dB and 1e-5 mV. At ss_cold and ff_cold with seed 3, source stepping fails as well and ngspice falls back to its transient operating point, as it did before the change; the figures of those runs agreed with the earlier ones to the same digits.
+
+## Inputs carried to the supply with no driver
+With the inputs held only by 1 Tohm until a driver connected at 40 us, `benches/startup_undriven.spice` (`signoff sim` at tt, code 32, array extracted) read the input common mode at 3.19 V when the driver arrived. The common-mode reference `vci` is sensed from the inputs, the OTAs put their outputs there, and the cells carry that level back to the inputs, so nothing holds the loop's common mode, and the tuning current that leaves the input cells towards the pins lifts it. A weak pull of `vci` alone cannot hold it: the input cells' share of the tuning current lifts the inputs about 70 mV above `vci`, and a 20 Mohm pull leaves the loop a gain of 0.98, which turns those 70 mV into volts. Each input is now held near 0.3 vdd by an rhigh divider of about 100 kohm Thevenin in `cm_sense`. A 200 kohm divider left 1.49 V at ff_cold, code 63. With 100 kohm the highest pin before the driver connects is 1.30 V at ff_cold, code 63, and 1.15 V at tt, code 32. The 100 ohm driver sees 100 kohm beside each input, 0.009 dB of gain, and the divider's noise current reaches the output through the 100 ohm source only.
+
+## Tone injector that stalled the transient
+With the first injector in the whole filter, every transient that turned the tones on stopped with `timestep too small` at node `iref` within 0.2 to 18 us of the enable (`signoff sim` of `autotune` at tt, and a deck of fixed tone sequences, array extracted). Four enable switches sat in series between the steering switches and the summing nodes, so the steering switches' far nodes floated while the injector was off, and one of them sat at -0.28 V when the sources came on. Removing the high-tone group, the low-tone group or the enable switches each cleared it, and with the bias block's resistors or the OTAs' zero resistors replaced by ideal ones it stayed. The steering switches now tie straight to x1p and x1n, so no node floats while the injector is off. The leakage into x1 with the injector off rose from 0.19 to 3.0 uV of equivalent offset at ff_hot (`inject` testbench).
+
+## Logic edges and the co-simulation
+Three faults of the co-simulated search were met in `signoff sim` of `autotune` at tt. With the logic's outputs given 1 ns edges by their bridges, the injector's enable still stalled the transient, while 5 ns edges ran through, so the bridges use 5 ns. The first bench took the nearest code by the usual search after the transient, which reloads the circuit for every code, and d_cosim loaded Icarus a second time with no ports (`mismatched XSPICE/co-simulator input counts: 10/0`), so every later AC run failed. The pins are now handed from the bridges to static sources by `alter`, and the search sets the code by `alter` in this bench. Last, ngspice steps back in time when it rejects a step that crossed an event, and Icarus reports each such step as a time reversal. All 438 of the first run fell on falling clock edges, where the logic does nothing, so `benches/run.py` accepts those and fails a run with one anywhere else.
