@@ -47,10 +47,11 @@ coutb out_b 0 20f
 
 .control
 set num_threads=1
-save out out_b
+save out out_b inp inn
 
 * thresholds with no ramp, a 0.2 mV/ns ramp through both edges, and through the first alone
 let read = 6.134u
+let edge = 2.52474u
 let rate = 0.2e6
 let round = 0
 let low = 0
@@ -102,9 +103,12 @@ while round < 3
   let round = round + 1
 end
 
-* first sample after the mid-edge of cmp_s falling; skew positive when the second
-* sample lies later after the mid-edge of cmp_d rising than the first after cmp_s
-let aperture_ns = (alone - still) / rate * 1e9
+* the 1 kohm and 2 pF delay the ramp at the pins, so the first sample is referred to
+* the pins' zero crossing; skew is positive when the second sample lies later after the
+* mid-edge of cmp_d rising than the first after that of cmp_s falling
+let pins = v(inp) - v(inn)
+meas tran crossing when pins = 0 rise=1 from=2u
+let aperture_ns = ((alone - still) / rate + crossing - edge) * 1e9
 let skew_ns = (still - both) / rate * 1e9
 print aperture_ns skew_ns
 .endc

@@ -28,9 +28,9 @@ The start-up search tunes each die itself. The logic `autotune` injects two tone
 
 ## Results
 
-The table below is typed out by `tools/results.py`. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS and took 1225 s. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. The datasheet (`doc/datasheet.md`) gives the same figures with their conditions, the model and the plots.
+The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS and took 1225 s. It predates the start-up search: since then the code reaches the DAC through level shifters, the search's injector and comparator sit on the summing nodes and the outputs, and each input has a hold divider, so every row has to be read again from the sign-off run of commit 489aeb2, which had not finished when this was written. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it.
 
-In the filter's configuration the resistor array is simulated from its extracted layout in every row, and ota, tune_dac and bias from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model. Every row is met, the stretch rows thd_stretch and noise included, and `signoff/pending` is empty. In the CI run the planted fault `dead_pedestal` (the pedestal sources of `tune_dac` strapped off the sum) made row function_tt fail, as it must. The second circuit fault, `dac_bit2_gate` (bit 2's steering switch wired to d3), made row model fail at every corner, with fc_error_pct from 3.72% (ss_hot) to 17.87% (ff_cold) and 10.46% at tt.
+In the filter's configuration the resistor array is simulated from its extracted layout in every row, and the other blocks from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -54,6 +54,23 @@ In the filter's configuration the resistor array is simulated from its extracted
 | bias_saturation | >= 50 mV | 213 | 94.7 | 217 | 234 | 313 | schematic | met |
 | thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
 | dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
+
+The rows of the start-up search were run one bench at a time with `signoff sim` on the sources of commit 9e64daa (schematic, array extracted), some with earlier cuts of the comparator as the datasheet states:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| autotune_error | <= 3.5 % | 1.63 | 1.69 | 0.87 | 2.20 | 2.82 | `signoff sim` of `autotune` |
+| autotune_time | <= 250 us | 146.2 | 146.2 | 159.5 | 132.9 | 146.2 | same |
+| search_decisions | >= 2 | 2 | 2 | 2 | | 2 | `signoff sim` of `decision` |
+| startup_undriven | <= 50 us | 2.14 | 2.08 | 1.31 | 3.27 | 2.83 | `signoff sim` of `startup_undriven` |
+| undriven_level | <= 1.5 V | 1.15 | 1.21 | 1.04 | 1.40 | 1.35 | same |
+| logic_bench | 0 checks | 0 | | | | | `signoff sim` of `logic` |
+| logic_reset | 0 outputs | 0 | | | | | same |
+| logic_setup | >= 0 ns | 165.4 | | | | | `signoff sim` of `flow` |
+| logic_hold | >= 0 ns | 0.117 | | | | | same |
+| logic_route | 0 violations | 0 | | | | | same |
+
+The undriven rows above at ss_cold, ff_cold and ff_hot were run with a 200 kohm hold divider, before the divider became 100 kohm; at tt and ss_hot with 100 kohm. With 100 kohm the highest pin at ff_cold, code 63, was 1.30 V. The logic bug `logic_early_polarity`, applied to a copy of the tree, gave 38 failed checks of the logic testbench. The comparator fault `comparator_swap` has not been run outside the sign-off run.
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 
@@ -147,6 +164,14 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | power | `benches/power.spice` | supply power at code 63 |
 | noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
 | model | `benches/model.spice`, `benches/model_compare.spice` | the real-number model's parameters from block runs, and its corner frequency against the transistors' at 19 codes |
+| startup_undriven | `benches/startup_undriven.spice` | the highest input or output pin while the inputs are held only by 1 Tohm, and settling after a driver connects at 40 us |
+| autotune | `benches/autotune.spice` with `benches/autotune_cosim.sv` | the start-up search with the logic co-simulated in Icarus through d_cosim: time to done, the picked code and its -3 dB error, the code less the nearest code, the largest swings during the search, and the skew of the shifted tone and sampling edges |
+| decision | `benches/decision.spice` | one comparison of the search driven with the logic's sequence, eight codes either side of the nearest code, and how many decisions are right |
+| logic | `benches/logic.py` with `rtl/autotune_tb.sv` and `rtl/autotune_reset_tb.sv` | failed checks of the logic's testbench around the real-number model, and unknown outputs in the reset test |
+| flow | `flow/run.sh` | setup and hold slack of the routed logic at the slow and fast Liberty corners with a 5% derate, and the violations left |
+| shift, inject, compar | `benches/shift.spice`, `benches/inject.spice`, `benches/compar.spice` | the search's analog blocks alone: shifter delays and skew, tone currents and their ratio, the comparator's residual offset and delay |
+
+The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the bench hands the pins to static sources with `alter`, since d_cosim cannot load Icarus twice in one process, and runs the nearest-code search and the picked code's AC run on the same mismatch draw. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
 
 Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
@@ -176,19 +201,20 @@ The script prints each rule's worst figure and its location. It exits 1 on a vio
 
 ## Use
 
-The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module, and the model, its bench and their tests need Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs where it is missing.
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice, xschem and signoff on the path, and Python 3 with NumPy (pytest for the tests). The layout rules and their tests also need `$PYTHON_EXE` with the klayout module, and the model, its bench, the logic's benches and the co-simulated search need Icarus Verilog (`iverilog`, `vvp`, and ngspice's `ivlng` for d_cosim), which `.ci/run` installs where it is missing. The flow bench needs OpenROAD and Yosys on the path and the OpenROAD flow scripts under `$FLOW_HOME` with the ihp-sg13g2 platform.
 
     make sim     # the whole filter at tt: its tuned corner, THD, and the plain copy's THD
     make test    # unit tests, the layout rules, then signoff run on both configurations
 
 `make model` runs the model's testbench against the corner files in MODEL_CORNERS (the test corner and `model/corners/*.sv`). `make model-corners` runs the `model` bench at the five corners and copies its corner files into `model/corners/`. `make model-sweeps` runs the model over all 64 codes at every corner, and `make plots RUN=FOLDER` draws the datasheet's plots from a sign-off folder that holds the `model` and `thd` benches (it needs matplotlib). `make cells` runs the cell comparison. `make netlists` writes the cells' netlists into `build/`, and `make layout` the array's GDS. `make rules` measures the layout rules on `build/layout/rarray.gds`.
 
-Three longer runs stay outside CI, and their results are kept in `doc/runs.md`. Each writes its log into `build/` and takes `JOBS` cores (6 by default).
+Four longer runs stay outside CI, and their results are kept in `doc/runs.md`. Each writes its log into `build/` and takes `JOBS` cores (6 by default).
 
 | target | runs |
 |---|---|
 | `make thd-mismatch` | `thd` with 30 mismatch samples at each of the five corners |
 | `make tune-mismatch` | `tune` and `dnl` with 30 mismatch samples at tt and ff_cold, the corner with the least step margin |
+| `make autotune-mismatch` | `autotune` with 30 mismatch samples at tt and ff_cold |
 | `make crossings` | `stability`, `startup`, `dnl`, `tune` and `thd` of the filter, and `ratio` of the array, at the crossings that the ranges allow beyond the five corners |
 
 The crossings and the sampled tuning rows are defined in `make/extra.toml` and `make/rarray_extra.toml`, which include the two configurations and add corners and rows. The crossings are fast and hot at 3.0 V (ff_hot_low), and each process corner with the passives of the opposite side (ss_cold_swapped, ss_hot_swapped, ff_cold_swapped, ff_hot_swapped). `benches/dnl.spice` steps the DAC through all 64 codes with the bias block and the array (`benches/fixture_dac.spice`) and prints the DNL of the current into m0.

@@ -39,10 +39,16 @@ so the DC gain is 1, f0 = 1 / (2 pi R sqrt(C1 C2)) and Q = sqrt(C1 / C2) = 0.707
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 3.3 V supply and ground |
+| dvdd | supply | 1.2 V supply of the search logic and of the level shifters' inputs |
 | inp, inn | input | differential input; the input common mode is also the outputs' common mode |
 | outp, outn | output | low-pass output, drives the ADC's sampling capacitor of 2 pF per side |
 | iref | input | 10 uA reference current into the pin |
-| d0..d5 | input | static tuning code at VDD CMOS levels, d0 the LSB |
+| clk | input | 3.6 MHz reference clock of the start-up search |
+| rst_n | input | asynchronous reset of the search logic, active low |
+| auto | input | high: the search sets the code after reset; low: d_in sets it |
+| d_in[5:0] | input | static tuning code at dvdd levels, d_in[0] the LSB |
+| c[5:0] | output | the code in use, `auto ? search : d_in`, which drives the filter through level shifters |
+| done | output | high once the search has ended; the code is then held until the next reset |
 
 There is no common-mode reference pin. Both OTAs and the bias block's replica take their reference from the input common mode, sensed by two strings of sixteen rhigh segments (0.93 Mohm from each input), so the DC gain does not depend on the driver's common mode.
 
@@ -76,11 +82,42 @@ The cell conductance follows V_c, and the corner frequency follows the conductan
 
 The transistor figures are from the `tune` testbench in `.ci/run` of commit c1c8c82 (schematic, array extracted). The last column is from `make model-sweeps` on the corner files that `make model-corners` wrote from the sources of commit ecfa9d5, whose circuits are those of c1c8c82 (model). Where the model's nearest code differs (tt and ss_hot), the model reads a little low, so its choice is the next code up, whose transistor corner is 304.8 and 302.6 kHz (the `model` bench in the same CI run).
 
-A code is chosen once per die. The simplest way is a trim at test: apply a 300 kHz tone and take the code whose gain is nearest to -3 dB against a 10 kHz tone. Where no trim is possible, the code for a known corner can be read from the model's sweep below. Under mismatch at tt the nearest code spread from 21 to 29 over 30 samples (`make tune-mismatch`, commit c1c8c82, schematic), so a fixed code is not enough for the 3.5% tuning accuracy.
+A code is chosen once per die, because under mismatch at tt the nearest code spread from 21 to 29 over 30 samples (`make tune-mismatch`, commit c1c8c82, schematic), so a fixed code is not enough for the 3.5% tuning accuracy. The start-up search below finds it after reset. With `auto` low the code comes from `d_in`, for example from a trim at test.
+
+## Start-up search
+
+With `auto` high, the logic `autotune` tunes the filter after every release of `rst_n`. Two test tones made from the 3.6 MHz clock flow as currents into OTA1's summing nodes: a three-level tone at 300 kHz (+I_H for four clocks, zero for two, -I_H for four, zero for two), which has no third harmonic, and a square tone of +-I_L at 75 kHz. A current into the summing node acts as an input voltage of the current times the cell resistance, so the low tone settles to a plateau P = I_L R on the outputs within each of its halves, and the high tone rides on it with the filter's gain at 300 kHz. The sampling comparator `compar` takes the differential output at the high tone's trough in the first half of a low-tone period and at its crest in the second half, and decides on the sign of the difference, 2 (A_H - P). Both samples pass through one auto-zeroed comparator, so neither the filter's offset nor the comparator's enters the decision. With I_L/I_H = 7/9 the difference changes sign where the gain at 300 kHz is 1/sqrt(2) of the DC gain, so the decision says whether the -3 dB frequency is above or below 300 kHz.
+
+| unit | count | current |
+|---|---|---|
+| I_L, low tone | 7 units | 5.39 uA at tt |
+| I_H, high tone | 9 units | 6.93 uA at tt |
+
+A successive-approximation search from the MSB then sets the code, starting at code 32. Each comparison takes one low-tone period of 48 clocks (13.3 us), and the code changes at the period's first edge, 6.4 us before the first sample. The first four decisions take one comparison each, and each of the first two also compares at the edges two clocks earlier and calls the corner high if either comparison does, because far above 300 kHz a single edge misses the output's peak and reads the wrong way. The last two bits take a majority of three. A last decision at the half code, with the code alternating between k and k + 1 on successive clocks, keeps k if the corner there is high and k + 1 otherwise, so the search ends on the nearer of the two codes around 300 kHz. The logic then holds the code, turns the tones and the comparator off and raises `done`. The longest sequence takes 15 comparisons, 199.7 us. With `auto` low, `c` follows `d_in` and the tones and comparator stay off. A reset or `auto` falling during the search abandons it at once.
+
+The injector (`inject`) takes the 10 uA of `itone` into a 13-unit PMOS diode, so each unit carries about 0.77 uA. The low tone is 7 units and the high tone 9, each a PMOS source steered into one summing node with a matched NMOS sink steered from the other; at the high tone's zero both are steered into a dump node held near 1.0 V, so they stay saturated. The steering switches tie straight to x1p and x1n. With `tone_en` low the sources and sinks are off, and their leakage equals at most 3.0 uV of input offset at 125 C (`inject` testbench, schematic). Over 10 fixed-seed samples at tt the ratio I_L/I_H stayed within 0.21% of 7/9, with a sigma of 0.12%.
+
+The comparator (`compar`) samples outp and outn on two 0.4 pF cap_cmim capacitors through transmission gates that stay closed while `cmp_en` is high. While `cmp_s` is high its first stage's inputs are shorted and both preamplifier stages store their offsets on coupling capacitors. The falling edge of `cmp_s` takes the first sample, and from then on two resistor-loaded stages (gain about 114) amplify only the change of outp - outn, which a latch decides after `cmp_d` rises. Its residual offset is -0.011 mV at tt, with a sigma of 0.055 mV over 10 fixed-seed samples, and it decides 0.5 mV beyond its threshold within 6.5 to 8.2 ns at every corner (`compar` testbench, schematic). It draws about 125 uA while `cmp_en` is high and nothing otherwise, and loads each output by at most 0.45 pF when on and about 6 fF when off.
+
+Every control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current) and the decision comes back through an inverter pair on dvdd. The shifters' delays are 1 to 3.5 ns and the skew among the tone and sampling edges is at most 1.1 ns (`autotune` testbench).
+
+The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes (`signoff sim` of the `autotune` testbench at each corner on the sources of commit 9e64daa, schematic with the array extracted). These runs had earlier cuts of the comparator, a draft netlist at tt and at the other corners the schematic without the delay on its latch reset; the sign-off run of this commit had not finished when this was written.
+
+| corner | picked code | nearest code | corner at the picked code (kHz) | error (%) | time to done (us) | low-pass swing (V) | band-pass swing (V) | skew (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26 | 25 | 304.9 | 1.63 | 146.2 | 0.99 | 1.36 | 0.63 |
+| ss_cold | 28 | 27 | 305.1 | 1.69 | 146.2 | 0.92 | 1.25 | 1.09 |
+| ss_hot | 52 | 51 | 302.6 | 0.87 | 159.5 | 0.91 | 1.28 | 1.09 |
+| ff_cold | 13 | 14 | 293.4 | 2.20 | 132.9 | 1.08 | 1.39 | 0.44 |
+| ff_hot | 28 | 27 | 308.4 | 2.82 | 146.2 | 1.11 | 1.54 | 0.51 |
+
+Every corner ended within 3.5%, on the nearest code or its neighbour. Four of five ended one code above the nearest, and ff_hot on a code 2.82% high where the nearest is 0.41% off, so the decision leans towards reading the corner low by up to about 1.5% there. The model testbench of the logic ends on the nearest code or within 0.21 points of its error, so the lean comes from the circuit, most likely the OTAs' extra phase lag at 300 kHz, which moves the output's peak past the sampling edge. It has not been traced.
+
+The inputs must be driven and quiet during the search. An input change between the two samples of one comparison, 5 us apart, adds directly to the difference that is decided, and 1 mV moves the decision by about 0.2% of frequency, so the input may drift by no more than a few hundred microvolts in 5 us. The outputs carry the tones during the search, up to 1.11 V peak differential on the low-pass output and 1.54 V on the band-pass node at the lowest code the search visits, which is beyond the characterised 1.0 Vppd. With the inputs undriven, each input rests near 0.3 vdd through about 100 kohm (1.04 to 1.30 V over the corners and codes run), every pin stays within 1.5 V (row undriven_level), and the filter settles within a few microseconds once a driver connects (row startup_undriven). The search is specified for driven inputs only.
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS (schematic, array extracted). Row model compares the model with the transistors in the same run and is tagged model.
+The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS (schematic, array extracted). Row model compares the model with the transistors in the same run and is tagged model. The table predates the start-up search. The level shifters in the code path, the injector and comparator on the filter's nodes and the input hold dividers came after it, and the sign-off run of commit 489aeb2, which reads every row again, had not finished when this was written. The rows of the search are in the README, from single testbench runs.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -240,7 +277,8 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 
 - The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
-- The code must be trimmed per die. A fixed code per corner does not hold 3.5% under mismatch.
+- The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch rests on `make autotune-mismatch`, whose record is in `doc/runs.md`.
+- With the level shifters in the filter, source stepping no longer finds the operating point at ss_cold, and ngspice reaches it through a short transient, which makes the sign-off run longer.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.
 - The input common mode is characterized from 0.975 V to 1.025 V. Outside that range the DC gain is not specified, and the model warns.

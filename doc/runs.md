@@ -90,3 +90,8 @@ The model over all 64 codes at each corner, on the corner files of the run above
 | ff_hot | 122.9 | 559.0 | 27 | 0.17 | 4.63 | 1.32 |
 
 Every corner rises with every code. The largest step is from code 0 to 1 and the least from 62 to 63.
+
+## Start-up search under mismatch (`make autotune-mismatch`)
+
+This run has not been made yet. One whole-circuit search with the logic co-simulated took 10 to 16 minutes of one core at the five corners (`signoff sim` of `autotune` before the sign-off run of commit 489aeb2, schematic), and the cold corners run slower since their operating points need ngspice's transient fallback, so the 60 samples take about 15 core-hours. It did not fit this release's work alongside its sign-off run. Until it is made, the search's accuracy under mismatch is known only from the model: the logic's testbench at ff_cold with the pedestal moved -3, +3 and +7 steps, and a sweep of shifts from -3 to +7 steps in quarter steps outside the bench, ended within 3.5% of 300 kHz every time.
+
