@@ -55,7 +55,7 @@ In the filter's configuration the resistor array is simulated from its extracted
 | thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
 | dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
 
-The rows of the start-up search were run one bench at a time with `signoff sim` on the sources of commit 9e64daa (schematic, array extracted), some with earlier cuts of the comparator as the datasheet states:
+The rows of the start-up search were run one bench at a time with `signoff sim` (schematic, array extracted): at tt on commit 366b27a, and at the other corners on the sources of commit 9e64daa, some with an earlier cut of the comparator as the datasheet states:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The rows of the start-up search were run one bench at a time with `signoff sim` 
 | logic_hold | >= 0 ns | 0.117 | | | | | same |
 | logic_route | 0 violations | 0 | | | | | same |
 
-The undriven rows above at ss_cold, ff_cold and ff_hot were run with a 200 kohm hold divider, before the divider became 100 kohm; at tt and ss_hot with 100 kohm. With 100 kohm the highest pin at ff_cold, code 63, was 1.30 V. The logic bug `logic_early_polarity`, applied to a copy of the tree, gave 38 failed checks of the logic testbench. The comparator fault `comparator_swap` has not been run outside the sign-off run.
+The undriven rows above at ss_cold, ff_cold and ff_hot were run with a 200 kohm hold divider, before the divider became 100 kohm; at tt and ss_hot with 100 kohm. With 100 kohm the highest pin at ff_cold, code 63, was 1.30 V. The logic bug `logic_early_polarity`, applied to a copy of the tree, gave 38 failed checks of the logic testbench. The comparator fault `comparator_swap`, applied to a copy of commit 366b27a, made both decisions of the `decision` testbench wrong at tt (0 of 2, `signoff sim`), where the unchanged circuit made both right.
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 

@@ -101,7 +101,7 @@ The comparator (`compar`) samples outp and outn on two 0.4 pF cap_cmim capacitor
 
 Every control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current) and the decision comes back through an inverter pair on dvdd. The shifters' delays are 1 to 3.5 ns and the skew among the tone and sampling edges is at most 1.1 ns (`autotune` testbench).
 
-The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes (`signoff sim` of the `autotune` testbench at each corner on the sources of commit 9e64daa, schematic with the array extracted). These runs had earlier cuts of the comparator, a draft netlist at tt and at the other corners the schematic without the delay on its latch reset; the sign-off run of this commit had not finished when this was written.
+The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes (`signoff sim` of the `autotune` testbench at each corner on the sources of commit 9e64daa, schematic with the array extracted). The tt run is on commit 366b27a with the comparator as committed. The other corners had an earlier cut of the comparator, the schematic without the delay on its latch reset; the sign-off run of this commit had not finished when this was written.
 
 | corner | picked code | nearest code | corner at the picked code (kHz) | error (%) | time to done (us) | low-pass swing (V) | band-pass swing (V) | skew (ns) |
 |---|---|---|---|---|---|---|---|---|
