@@ -107,4 +107,4 @@ With the first injector in the whole filter, every transient that turned the ton
 Three faults of the co-simulated search were met in `signoff sim` of `autotune` at tt. With the logic's outputs given 1 ns edges by their bridges, the injector's enable still stalled the transient, while 5 ns edges ran through, so the bridges use 5 ns. The first bench took the nearest code by the usual search after the transient, which reloads the circuit for every code, and d_cosim loaded Icarus a second time with no ports (`mismatched XSPICE/co-simulator input counts: 10/0`), so every later AC run failed. The pins are now handed from the bridges to static sources by `alter`, and the search sets the code by `alter` in this bench. Last, ngspice steps back in time when it rejects a step that crossed an event, and Icarus reports each such step as a time reversal. All 438 of the first run fell on falling clock edges, where the logic does nothing, so `benches/run.py` accepts those and fails a run with one anywhere else.
 
 ## Operating points at the cold corners
-With the thirteen level shifters in the filter, source stepping no longer reaches the operating point at ss_cold and ff_cold, at any code, and in about a third of the mismatch samples at tt (the first `.ci/run` with the search, commit 489aeb2). The same operating point at ss_cold, code 26, converged by source stepping in 1.6 s with the shifters replaced by comparisons in a test copy. With a shifter that has no latch (a mirrored pull-up, in a test copy), with the node shunt lowered to 1e9 ohm, with more source steps, with gmin stepping and with nodesets on every latch node, it still failed, so the cause is not settled. ngspice then falls back to a transient operating point. Its default 100 ns step stalled at one code at ss_cold, so the configuration sets 10 ns over 10 us (`optran` in `signoff/orrery_tune.toml`). That reached every operating point tried, but takes about ten times as long, and a `dc` sample at the cold corners went from about 20 s to 2 to 3 minutes.
+With the thirteen level shifters in the filter, source stepping no longer reaches the operating point at ss_cold and ff_cold, at any code, and in about a third of the mismatch samples at tt (the first `.ci/run` with the search, commit 489aeb2). The same operating point at ss_cold, code 26, converged by source stepping in 1.6 s with the shifters replaced by comparisons in a test copy. With a shifter that has no latch (a mirrored pull-up, in a test copy), with the node shunt lowered to 1e9 ohm, with more source steps, with gmin stepping and with nodesets on every latch node, it still failed, so the cause is not settled. ngspice then falls back to a transient operating point. Its default 100 ns step stalled at one code at ss_cold. With 10 ns over 10 us, the sign-off run of commit 489aeb2 stalled on the second operating point of the `dc` bench at ff_cold, sample 28, code 16, after the first had converged. The configuration now sets 5 ns over 10 us (`optran` in `signoff/orrery_tune.toml`), which reached that point in a rerun of its deck (gain -0.091 dB). A supply ramp in the transient operating point gave a wrong point there (-28.7 dB). Each transient operating point takes ten to twenty times as long as source stepping, and a `dc` sample at the cold corners went from about 20 s to 2 to 5 minutes, so the sign-off run is far over its 30 minutes.
