@@ -5,7 +5,8 @@ orrery-tune start-up search on transistors with the logic co-simulated
 
 * supplies, reference current, inputs at 1.0 V through 100 ohm, ADC loads
 vsup vdd 0 {vdd}
-vdsup dvdd 0 {dvdd}
+* B sources, which source stepping does not scale (see fixture.spice)
+bdsup dvdd 0 v=min(v(vdd), {dvdd})
 iiref vdd iref 10u
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5

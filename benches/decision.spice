@@ -5,7 +5,8 @@ orrery-tune one decision of the start-up search on either side of 300 kHz
 
 * supplies, reference current, inputs at 1.0 V through 100 ohm, ADC loads
 vsup vdd 0 {vdd}
-vdsup dvdd 0 {dvdd}
+* B sources, which source stepping does not scale (see fixture.spice)
+bdsup dvdd 0 v=min(v(vdd), {dvdd})
 iiref vdd iref 10u
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
@@ -15,12 +16,12 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * code at the logic's levels through 1 kohm
-vc0 c0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
-vc5 c5s 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+bc0 c0s 0 v=v(dvdd)*{(floor(code/1)-2*floor(code/2))}
+bc1 c1s 0 v=v(dvdd)*{(floor(code/2)-2*floor(code/4))}
+bc2 c2s 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
+bc3 c3s 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
+bc4 c4s 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
+bc5 c5s 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k

@@ -4,17 +4,22 @@
 * start is the supplies' share at time zero; the start-up bench sets it to 0
 .param start=1 ramp=10u
 vsup vdd 0 dc {vdd} pwl(0 {vdd*start} {ramp} {vdd})
-vdsup dvdd 0 dc {dvdd} pwl(0 {dvdd*start} {ramp} {dvdd})
+* The logic's supply and the code it drives are B sources, which source stepping
+* does not scale, as if the logic were up before the filter. Scaled with vdd, the
+* code stayed below the shifters' input threshold while their latches already held,
+* so the stepping met a fold where a latch flipped and every operating point fell
+* back to a transient one, five times slower.
+bdsup dvdd 0 v=min(v(vdd), {dvdd}*min(1, {start}+(1-{start})*time/{ramp}))
 iiref vdd iref 10u
 
 * code at the logic's levels through 1 kohm, as a standard cell drives it
 .param code=32
-vc0 c0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
-vc5 c5s 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+bc0 c0s 0 v=v(dvdd)*{(floor(code/1)-2*floor(code/2))}
+bc1 c1s 0 v=v(dvdd)*{(floor(code/2)-2*floor(code/4))}
+bc2 c2s 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
+bc3 c3s 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
+bc4 c4s 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
+bc5 c5s 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k

@@ -2,17 +2,18 @@
 * 1.0 V common mode as in the filter at rest
 
 vsup vdd 0 dc {vdd}
-vdsup dvdd 0 dc {dvdd}
+* B sources, which source stepping does not scale (see fixture.spice)
+bdsup dvdd 0 v=min(v(vdd), {dvdd})
 iiref vdd iref 10u
 vcm cm 0 1.0
 
 .param code=32
-vc0 c0s 0 {dvdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1s 0 {dvdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2s 0 {dvdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3s 0 {dvdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4s 0 {dvdd*(floor(code/16)-2*floor(code/32))}
-vc5 c5s 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+bc0 c0s 0 v=v(dvdd)*{(floor(code/1)-2*floor(code/2))}
+bc1 c1s 0 v=v(dvdd)*{(floor(code/2)-2*floor(code/4))}
+bc2 c2s 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
+bc3 c3s 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
+bc4 c4s 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
+bc5 c5s 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k

@@ -4,7 +4,8 @@ orrery-tune model parameters from the tuning path and the capacitors
 * bias, DAC and array as in the filter, every cell end held at the 1.0 V common
 * mode; the OTAs' bias sinks end on a source near their diode voltage
 vsup vdd 0 {vdd}
-vdsup dvdd 0 {dvdd}
+* B sources, which source stepping does not scale (see fixture.spice)
+bdsup dvdd 0 v=min(v(vdd), {dvdd})
 iiref vdd iref 10u
 vci vci 0 1.0
 vib1 ib1 0 {vdd-1.1}
@@ -12,12 +13,12 @@ vib2 ib2 0 {vdd-1.1}
 xbias vdd 0 iref vci ib1 ib2 iu iped itone icmp bias
 
 .param code=32
-vc0 c0 0 {dvdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1 0 {dvdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4 0 {dvdd*(floor(code/16)-2*floor(code/32))}
-vc5 c5 0 {dvdd*(floor(code/32)-2*floor(code/64))}
+bc0 c0 0 v=v(dvdd)*{(floor(code/1)-2*floor(code/2))}
+bc1 c1 0 v=v(dvdd)*{(floor(code/2)-2*floor(code/4))}
+bc2 c2 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
+bc3 c3 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
+bc4 c4 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
+bc5 c5 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
 xshift0 vdd dvdd 0 c0 d0 d0_b shift
 xshift1 vdd dvdd 0 c1 d1 d1_b shift
 xshift2 vdd dvdd 0 c2 d2 d2_b shift

@@ -107,4 +107,6 @@ With the first injector in the whole filter, every transient that turned the ton
 Three faults of the co-simulated search were met in `signoff sim` of `autotune` at tt. With the logic's outputs given 1 ns edges by their bridges, the injector's enable still stalled the transient, while 5 ns edges ran through, so the bridges use 5 ns. The first bench took the nearest code by the usual search after the transient, which reloads the circuit for every code, and d_cosim loaded Icarus a second time with no ports (`mismatched XSPICE/co-simulator input counts: 10/0`), so every later AC run failed. The pins are now handed from the bridges to static sources by `alter`, and the search sets the code by `alter` in this bench. Last, ngspice steps back in time when it rejects a step that crossed an event, and Icarus reports each such step as a time reversal. All 438 of the first run fell on falling clock edges, where the logic does nothing, so `benches/run.py` accepts those and fails a run with one anywhere else.
 
 ## Operating points at the cold corners
-With the thirteen level shifters in the filter, source stepping no longer reaches the operating point at ss_cold and ff_cold, at any code, and in about a third of the mismatch samples at tt (the first `.ci/run` with the search, commit 489aeb2). The same operating point at ss_cold, code 26, converged by source stepping in 1.6 s with the shifters replaced by comparisons in a test copy. With a shifter that has no latch (a mirrored pull-up, in a test copy), with the node shunt lowered to 1e9 ohm, with more source steps, with gmin stepping and with nodesets on every latch node, it still failed, so the cause is not settled. ngspice then falls back to a transient operating point. Its default 100 ns step stalled at one code at ss_cold. With 10 ns over 10 us, the sign-off run of commit 489aeb2 stalled on the second operating point of the `dc` bench at ff_cold, sample 28, code 16, after the first had converged. The configuration now sets 5 ns over 10 us (`optran` in `signoff/orrery_tune.toml`), which reached that point in a rerun of its deck (gain -0.091 dB). A supply ramp in the transient operating point gave a wrong point there (-28.7 dB). Each transient operating point takes ten to twenty times as long as source stepping, and a `dc` sample at the cold corners went from about 20 s to 2 to 5 minutes, so the sign-off run is far over its 30 minutes.
+With the thirteen level shifters in the filter, source stepping no longer reaches the operating point at ss_cold and ff_cold, at any code, and in about a third of the mismatch samples at tt (the first `.ci/run` with the search, commit 489aeb2). The same operating point at ss_cold, code 26, converged by source stepping in 1.6 s with the shifters replaced by comparisons in a test copy. With a shifter that has no latch (a mirrored pull-up, in a test copy), with the node shunt lowered to 1e9 ohm, with more source steps, with gmin stepping and with nodesets on every latch node, it still failed, so the cause was not settled then. ngspice then falls back to a transient operating point. Its default 100 ns step stalled at one code at ss_cold. With 10 ns over 10 us, the sign-off run of commit 489aeb2 stalled on the second operating point of the `dc` bench at ff_cold, sample 28, code 16, after the first had converged. The configuration now sets 5 ns over 10 us (`optran` in `signoff/orrery_tune.toml`), which reached that point in a rerun of its deck (gain -0.091 dB). A supply ramp in the transient operating point gave a wrong point there (-28.7 dB). Each transient operating point takes ten to twenty times as long as source stepping, and a `dc` sample at the cold corners went from about 20 s to 2 to 5 minutes, so the sign-off run is far over its 30 minutes.
+
+Cause, found after that run: source stepping scales every independent source, the logic's supply and the code with vdd. A DC sweep of one shifter alone with all three scaled together (ss_cold) shows the fold: while the code is below the input transistors' threshold (up to about 0.7 of full scale) the latch already holds on its PMOS pair, on the branch that carries on from the state where both sides were equal, and at about 0.72 it flips to the state the input asks for. The continuation has no path through the flip, so the stepping fails. In the whole filter the up-shifters alone, or the down-shifter alone, were enough to make it fail, and with all of them replaced by ideal comparisons it converged in 3.9 s. The fixtures now give the logic's supply and the code as B sources, which source stepping does not scale: the logic's supply is min(vdd, dvdd) and each code pin is that supply times its bit. The circuit is the same, and so is its operating point at full supply. In `signoff sim` of `dc` with four samples at each of the five corners, 5 of 220 operating points fell back to the transient one, against 1115 of 1650 in the sign-off run of 489aeb2, and a sample at ss_cold took about 55 s of one core. The fix is not complete: in the nominal runs at tt every operating point of `function`, `noise` and `tune` still falls back (10 of 10 each), and half of them at ss_cold, where the earlier fixture converged at tt. The transient fallback and its 5 ns steps stay in the configuration for those.
