@@ -77,7 +77,16 @@ foreach side 0 1
   end
   alterparam code = $code
   reset
+  * At ff_cold the transient has stopped with 'timestep too small' at iref on a
+  * falling high-tone edge, at 50 ns and at 10 ns largest steps alike, at points
+  * that move with any change to the netlist; a stopped run is rerun once with
+  * 20 ns steps, and run.py accepts the stop only where this retry line follows
   tran 10n 13.2u 0 50n
+  let last = time[length(time) - 1]
+  if last lt 13.1u
+    echo "retry: the transient stopped at $&last s; rerun with 20 ns steps"
+    tran 10n 13.2u 0 20n
+  end
   let half = dvdd[0] / 2
   meas tran decision find v(cmp_out) at=12.9u
   if $side = 0

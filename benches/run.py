@@ -25,6 +25,8 @@ import probes  # noqa: E402
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                       r"is not a valid .* line|undefined parameter|unable to open|could not find|"
                       r"\bfailed!|operating point failed|measure .* failed|could not be simulated", re.I | re.M)
+STOP = (re.compile(r"^doAnalyses: TRAN:  Timestep too small;.*\n", re.M),
+        re.compile(r"^tran simulation\(s\) aborted\n", re.M))
 FIGURE = re.compile(r"^figure (\w+) = (\S+)\s*$", re.M)
 NUMBER = re.compile(r"^-?\d+(\.\d*)?([eE][-+]?\d+)?$")
 
@@ -75,7 +77,7 @@ def simulate(bench, folder, found=None):
     (folder / f"{bench}.log").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (bench + '.log')}")
-    checked = log
+    checked = retried(log)
     if bench == "autotune":
         checked, count = reversals(log)
         if count:
@@ -86,6 +88,18 @@ def simulate(bench, folder, found=None):
         raise BenchError(f"ngspice reported '{line}'; see {folder / (bench + '.log')}")
     if "Note: Simulation executed from .control section" not in log and "search failed" not in log:
         raise BenchError(f"the control block did not finish; see {folder / (bench + '.log')}")
+    return log
+
+
+def retried(log):
+    """The log less one stop for each transient that the deck reran (its 'retry:' lines)."""
+    count = len(re.findall(r"^retry: ", log, re.M))
+    if not count:
+        return log
+    for pattern in STOP:
+        log, removed = pattern.subn("", log, count=count)
+        if removed < count:
+            raise BenchError("the deck reran a transient that had not stopped")
     return log
 
 

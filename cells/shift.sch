@@ -35,7 +35,7 @@ T {pull-up four times the pull-down
 width for an even threshold
 at the hv devices' 1.08 V drive} -320 140 0 0 0.22 0.22 {}
 T {minimum width} -220 440 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=Mp1 w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=Mp1 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 200 460 200 {}
 C {lab_pin.sym} 460 200 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=Mn1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -67,14 +67,19 @@ N 380 400 340 400 {}
 C {lab_pin.sym} 340 400 0 0 {name=l11 lab=in}
 N 680 400 640 400 {}
 C {lab_pin.sym} 640 400 0 0 {name=l12 lab=in_b}
-T {weak loads, l=1u keeps
-them far below the
-pull-down} 290 90 0 1 0.22 0.22 {}
-T {eight times the load width,
+T {weak load, l=1u keeps it far
+below the pull-down; twice Mp2
+so that with no input drive the
+latch rests with out low, and
+source stepping meets no
+symmetric point; rise and fall
+then match better} 290 90 0 1 0.22 0.22 {}
+T {four times Mp1's width,
 wins at ss_hot where the
 hv nmos has least drive
 from dvdd} 240 470 0 1 0.22 0.22 {}
-T {matches Mp1} 780 90 0 0 0.22 0.22 {}
+T {weak load, l=1u, half
+of Mp1} 780 90 0 0 0.22 0.22 {}
 T {matches Mn1} 780 470 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=Mop w=3u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 200 1060 200 {}

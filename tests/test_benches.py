@@ -92,3 +92,25 @@ def test_other_errors_still_fail():
     checked, count = run.reversals("Error: measure done_at failed\n")
     assert count == 0
     assert run.FAILURES.search(checked)
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 5.4e-06, timestep = 6.25e-20: trouble with node \"iref\"\ntran simulation(s) aborted\n"
+
+
+def test_retried_stop_is_dropped():
+    log = "retry: the transient stopped at 5.4e-06 s; rerun with 20 ns steps\nsearch: code 6 decision 0 V\n" + STOPPED
+    assert run.FAILURES.search(run.retried(log)) is None
+
+
+def test_stop_without_retry_stays():
+    assert run.FAILURES.search(run.retried(STOPPED)) is not None
+
+
+def test_second_stop_after_retry_stays():
+    log = "retry: the transient stopped at 5.4e-06 s; rerun with 20 ns steps\n" + STOPPED + STOPPED
+    assert run.FAILURES.search(run.retried(log)) is not None
+
+
+def test_retry_without_stop_fails():
+    with pytest.raises(run.BenchError):
+        run.retried("retry: the transient stopped at 5.4e-06 s; rerun with 20 ns steps\n")

@@ -110,3 +110,8 @@ Three faults of the co-simulated search were met in `signoff sim` of `autotune` 
 With the thirteen level shifters in the filter, source stepping no longer reaches the operating point at ss_cold and ff_cold, at any code, and in about a third of the mismatch samples at tt (the first `.ci/run` with the search, commit 489aeb2). The same operating point at ss_cold, code 26, converged by source stepping in 1.6 s with the shifters replaced by comparisons in a test copy. With a shifter that has no latch (a mirrored pull-up, in a test copy), with the node shunt lowered to 1e9 ohm, with more source steps, with gmin stepping and with nodesets on every latch node, it still failed, so the cause was not settled then. ngspice then falls back to a transient operating point. Its default 100 ns step stalled at one code at ss_cold. With 10 ns over 10 us, the sign-off run of commit 489aeb2 stalled on the second operating point of the `dc` bench at ff_cold, sample 28, code 16, after the first had converged. The configuration now sets 5 ns over 10 us (`optran` in `signoff/orrery_tune.toml`), which reached that point in a rerun of its deck (gain -0.091 dB). A supply ramp in the transient operating point gave a wrong point there (-28.7 dB). Each transient operating point takes ten to twenty times as long as source stepping, and a `dc` sample at the cold corners went from about 20 s to 2 to 5 minutes, so the sign-off run is far over its 30 minutes.
 
 Cause, found after that run: source stepping scales every independent source, the logic's supply and the code with vdd. A DC sweep of one shifter alone with all three scaled together (ss_cold) shows the fold: while the code is below the input transistors' threshold (up to about 0.7 of full scale) the latch already holds on its PMOS pair, on the branch that carries on from the state where both sides were equal, and at about 0.72 it flips to the state the input asks for. The continuation has no path through the flip, so the stepping fails. In the whole filter the up-shifters alone, or the down-shifter alone, were enough to make it fail, and with all of them replaced by ideal comparisons it converged in 3.9 s. The fixtures now give the logic's supply and the code as B sources, which source stepping does not scale: the logic's supply is min(vdd, dvdd) and each code pin is that supply times its bit. The circuit is the same, and so is its operating point at full supply. In `signoff sim` of `dc` with four samples at each of the five corners, 5 of 220 operating points fell back to the transient one, against 1115 of 1650 in the sign-off run of 489aeb2, and a sample at ss_cold took about 55 s of one core. The fix is not complete: in the nominal runs at tt every operating point of `function`, `noise` and `tune` still falls back (10 of 10 each), and half of them at ss_cold, where the earlier fixture converged at tt. The transient fallback and its 5 ns steps stay in the configuration for those.
+
+The sign-off run of that fixture (`.ci/run` of commit f1595c1, 97 minutes) still had 146 of 1650 operating points of `dc` fall back, 82 of 330 at tt, and 42 of 140 in `stability`. One tt sample's point converged with the up-shifters replaced by ideal comparisons, and also with the comparator removed, so the shifters' latches were still at fault: at the lowest supplies neither input transistor conducts, the latch's two sides are equal, and the stepping most likely passes close to a symmetric point where the circuit's Jacobian is nearly singular. The load that pulls the latch towards out low (Mp1) is now twice as wide as the other, so with no input drive the latch rests with out low, which is also the state of every control at rest. In `signoff sim` after the change, 4 of 110 operating points of `dc` fell back at tt (ten samples), none of the 28 of `stability` and 10 of `tune` at tt, and 1 of 88 of `dc` at ss_cold and ff_cold (four samples each); `noise` at ss_cold still fell back 6 times in 10. The shifter's testbench, run by hand at the five nominal corners, gave 0.84 to 1.63 ns rising and 1.12 to 2.36 ns falling, and a skew of at most 1.32 ns (ss_hot) against 1.45 ns with equal loads.
+
+## Decision testbench stopped with the comparator swapped
+In `.ci/run` of commit f1595c1 the planted fault comparator_swap did not count: at ff_cold its `decision` run stopped with `timestep too small` at node iref, 5.45 us into the first comparison, so the row gave no value there instead of failing. The stop sits on a falling edge of the high tone (slot 16; with 10 ns largest steps it moved to slot 4, 2.11 us), and it moves with any change to the netlist: the same deck without the fault ran through in the sign-off run, stopped at the same 5.45 us once gmin was raised to 1e-10 S, and with that gmin the faulted deck ran through. A 2 pF capacitor on iref did not clear it. The testbench now reruns a stopped transient once with 20 ns largest steps, and `benches/run.py` accepts one stop for each such rerun and fails on any other. The cause inside the injector or the bias mirrors is not found.
