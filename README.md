@@ -28,49 +28,44 @@ The start-up search tunes each die itself. The logic `autotune` injects two tone
 
 ## Results
 
-The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS and took 1225 s. It predates the start-up search: since then the code reaches the DAC through level shifters, the search's injector and comparator sit on the summing nodes and the outputs, and each input has a hold divider, so every row has to be read again from the sign-off run of commit 489aeb2, which had not finished when this was written. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it.
+The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-26 on a clean clone of commit 17f8225 with an empty HOME, which ended SIGNOFF PASS for both configurations and took 4969 s (a partial `make autotune-mismatch` shared the machine for its last 15 minutes). A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it.
 
-In the filter's configuration the resistor array is simulated from its extracted layout in every row, and the other blocks from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model.
+In the filter's configuration the resistor array is simulated from its extracted layout in every row, and the other blocks from their schematics with estimated wire loads between blocks. signoff tags such mixed runs schematic, as the netlist column shows. Row model compares the real-number model with those transistors, and is tagged model. The logic's rows come from its own testbench and flow, which signoff tags configured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | thd | <= -55 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met |
-| thd_gain | >= 10 dB | 23.8 |  |  |  |  | schematic | met |
-| tune_error | <= 3.5 % | 1.02 | 0.931 | 0.55 | 1.77 | 0.413 | schematic | met |
-| tune_step | <= 7 % | 2.7 | 2.67 | 1.45 | 4.14 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
-| offset | <= 3 mV | 1.77 |  |  |  |  | schematic | met |
-| dc_gain | -0.3 to 0.3 dB | -0.142 | -0.145 | -0.125 | -0.167 | -0.167 | schematic | met |
-| power | <= 3 mW | 2.18 |  |  |  |  | schematic | met |
+| thd_gain | >= 10 dB | 23.9 |  |  |  |  | schematic | met |
+| tune_error | <= 3.5 % | 1.02 | 0.93 | 0.554 | 1.77 | 0.414 | schematic | met |
+| tune_step | <= 7 % | 2.7 | 2.64 | 1.45 | 4.11 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.64 | 1.42 | 4 | 2.36 | schematic | met |
+| offset | <= 3 mV | 2.14 |  |  |  |  | schematic | met |
+| dc_gain | -0.3 to 0.3 dB | -0.152 | -0.158 | -0.138 | -0.179 | -0.176 | schematic | met |
+| power | <= 3 mW | 2.22 |  |  |  |  | schematic | met |
 | thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
 | noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
 | function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
 | function | >= 35 dB | 40.1 | 40.1 | 39.7 | 39.8 | 39.8 | schematic | met |
-| stability_dm | >= 50 deg | 73.4 | 75 | 70.4 | 74.4 | 69.5 | schematic | met |
+| stability_dm | >= 50 deg | 73.3 | 74.9 | 70.3 | 74.4 | 69.5 | schematic | met |
 | stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
-| startup | <= 50 us | 0.917 | 2.76 | 0.582 | 2.56 | 1.19 | schematic | met |
-| model | <= 2 % | 0.562 | 0.552 | 0.686 | 0.653 | 0.66 | model | met |
-| stability_bias | >= 50 deg | 80.6 | 81.5 | 82.9 | 77.5 | 80.1 | schematic | met |
-| bias_saturation | >= 50 mV | 213 | 94.7 | 217 | 234 | 313 | schematic | met |
-| thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
-| dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
+| startup | <= 50 us | 0.933 | 2.76 | 0.581 | 2.57 | 1.19 | schematic | met |
+| model | <= 2 % | 0.564 | 0.557 | 0.682 | 0.651 | 0.661 | model | met |
+| logic_bench | <= 0 checks | 0 |  |  |  |  | configured | met |
+| logic_reset | <= 0 outputs | 0 |  |  |  |  | configured | met |
+| logic_setup | >= 0 ns | 165 |  |  |  |  | configured | met |
+| logic_hold | >= 0 ns | 0.117 |  |  |  |  | configured | met |
+| logic_route | <= 0 violations | 0 |  |  |  |  | configured | met |
+| stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
+| bias_saturation | >= 50 mV | 213 | 94.6 | 217 | 234 | 313 | schematic | met |
+| thd_mismatch | <= -55 dB |  |  |  | -58.7 |  | schematic | met |
+| dc_gain_range | -0.3 to 0.3 dB | -0.152 | -0.159 | -0.138 | -0.179 | -0.177 | schematic | met |
+| startup_undriven | <= 50 us | 2.14 | 1.37 | 1.31 | 2.86 | 2.54 | schematic | met |
+| undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
+| autotune_error | <= 3.5 % | 1.63 | 1.69 | 0.872 | 2.2 | 2.82 | schematic | met |
+| autotune_time | <= 250 us | 146 | 146 | 160 | 133 | 146 | schematic | met |
+| search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
-The rows of the start-up search were run one bench at a time with `signoff sim` (schematic, array extracted): at tt on commit 366b27a, and at the other corners on the sources of commit 9e64daa, some with an earlier cut of the comparator as the datasheet states:
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
-|---|---|---|---|---|---|---|---|
-| autotune_error | <= 3.5 % | 1.63 | 1.69 | 0.87 | 2.20 | 2.82 | `signoff sim` of `autotune` |
-| autotune_time | <= 250 us | 146.2 | 146.2 | 159.5 | 132.9 | 146.2 | same |
-| search_decisions | >= 2 | 2 | 2 | 2 | | 2 | `signoff sim` of `decision` |
-| startup_undriven | <= 50 us | 2.14 | 2.08 | 1.31 | 3.27 | 2.83 | `signoff sim` of `startup_undriven` |
-| undriven_level | <= 1.5 V | 1.15 | 1.21 | 1.04 | 1.40 | 1.35 | same |
-| logic_bench | 0 checks | 0 | | | | | `signoff sim` of `logic` |
-| logic_reset | 0 outputs | 0 | | | | | same |
-| logic_setup | >= 0 ns | 165.4 | | | | | `signoff sim` of `flow` |
-| logic_hold | >= 0 ns | 0.117 | | | | | same |
-| logic_route | 0 violations | 0 | | | | | same |
-
-The undriven rows above at ss_cold, ff_cold and ff_hot were run with a 200 kohm hold divider, before the divider became 100 kohm; at tt and ss_hot with 100 kohm. With 100 kohm the highest pin at ff_cold, code 63, was 1.30 V. The logic bug `logic_early_polarity`, applied to a copy of the tree, gave 38 failed checks of the logic testbench. The comparator fault `comparator_swap`, applied to a copy of commit 366b27a, made both decisions of the `decision` testbench wrong at tt (0 of 2, `signoff sim`), where the unchanged circuit made both right.
+All four planted faults failed their rows in the same run: dead_pedestal (function_tt), dac_bit2_gate (model), logic_early_polarity (logic_bench) and comparator_swap (search_decisions, at every corner; at ff_cold its transients stopped once each and were rerun, as `doc/failures.md` describes).
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 

@@ -99,17 +99,17 @@ The injector (`inject`) takes the 10 uA of `itone` into a 13-unit PMOS diode, so
 
 The comparator (`compar`) samples outp and outn on two 0.4 pF cap_cmim capacitors through transmission gates that stay closed while `cmp_en` is high. While `cmp_s` is high its first stage's inputs are shorted and both preamplifier stages store their offsets on coupling capacitors. The falling edge of `cmp_s` takes the first sample, and from then on two resistor-loaded stages (gain about 114) amplify only the change of outp - outn, which a latch decides after `cmp_d` rises. Its residual offset is -0.011 mV at tt, with a sigma of 0.055 mV over 10 fixed-seed samples, and it decides 0.5 mV beyond its threshold within 6.5 to 8.2 ns at every corner (`compar` testbench, schematic). It draws about 125 uA while `cmp_en` is high and nothing otherwise, and loads each output by at most 0.45 pF when on and about 6 fF when off.
 
-Every control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. The shifters' delays are 1 to 3.5 ns and the skew among the tone and sampling edges is at most 1.1 ns (`autotune` testbench).
+Every control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. The shifters' delays are 1.6 to 3.3 ns and the skew among the tone and sampling edges is at most 0.46 ns (`autotune` testbench in the same run).
 
-The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes (`signoff sim` of the `autotune` testbench at each corner on the sources of commit 9e64daa, schematic with the array extracted). The tt run is on commit 366b27a with the comparator as committed. The other corners had an earlier cut of the comparator, the schematic without the delay on its latch reset; the sign-off run of this commit had not finished when this was written.
+The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes in `.ci/run` of commit 17f8225 on a clean clone (schematic, array extracted).
 
 | corner | picked code | nearest code | corner at the picked code (kHz) | error (%) | time to done (us) | low-pass swing (V) | band-pass swing (V) | skew (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26 | 25 | 304.9 | 1.63 | 146.2 | 0.99 | 1.36 | 0.63 |
-| ss_cold | 28 | 27 | 305.1 | 1.69 | 146.2 | 0.92 | 1.25 | 1.09 |
-| ss_hot | 52 | 51 | 302.6 | 0.87 | 159.5 | 0.91 | 1.28 | 1.09 |
-| ff_cold | 13 | 14 | 293.4 | 2.20 | 132.9 | 1.08 | 1.39 | 0.44 |
-| ff_hot | 28 | 27 | 308.4 | 2.82 | 146.2 | 1.11 | 1.54 | 0.51 |
+| tt | 26 | 25 | 304.9 | 1.63 | 146.2 | 0.99 | 1.36 | 0.06 |
+| ss_cold | 28 | 27 | 305.1 | 1.69 | 146.2 | 0.92 | 1.25 | 0.46 |
+| ss_hot | 52 | 51 | 302.6 | 0.87 | 159.5 | 0.91 | 1.28 | 0.25 |
+| ff_cold | 13 | 14 | 293.4 | 2.20 | 132.9 | 1.08 | 1.39 | 0.13 |
+| ff_hot | 28 | 27 | 308.4 | 2.82 | 146.2 | 1.11 | 1.54 | 0.26 |
 
 Every corner ended within 3.5%, on the nearest code or its neighbour. Four of five ended one code above the nearest, and ff_hot on a code 2.82% high where the nearest is 0.41% off, so the decision leans towards reading the corner low by up to about 1.5% there. The model testbench of the logic ends on the nearest code or within 0.21 points of its error, so the lean comes from the circuit, most likely the OTAs' extra phase lag at 300 kHz, which moves the output's peak past the sampling edge. It has not been traced.
 
@@ -117,30 +117,40 @@ The inputs must be driven and quiet during the search. An input change between t
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-25 on a clean clone of commit c1c8c82 with an empty HOME, which ended SIGNOFF PASS (schematic, array extracted). Row model compares the model with the transistors in the same run and is tagged model. The table predates the start-up search. The level shifters in the code path, the injector and comparator on the filter's nodes and the input hold dividers came after it, and the sign-off run of commit 489aeb2, which reads every row again, had not finished when this was written. The rows of the search are in the README, from single testbench runs.
+The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-26 on a clean clone of commit 17f8225 with an empty HOME (schematic, array extracted), which ended SIGNOFF PASS for both configurations and took 4969 s (a partial `make autotune-mismatch` shared the machine for its last 15 minutes). Row model compares the model with the transistors in the same run and is tagged model; the logic's rows are tagged configured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | thd | <= -55 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met |
-| thd_gain | >= 10 dB | 23.8 |  |  |  |  | schematic | met |
-| tune_error | <= 3.5 % | 1.02 | 0.931 | 0.55 | 1.77 | 0.413 | schematic | met |
-| tune_step | <= 7 % | 2.7 | 2.67 | 1.45 | 4.14 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
-| offset | <= 3 mV | 1.77 |  |  |  |  | schematic | met |
-| dc_gain | -0.3 to 0.3 dB | -0.142 | -0.145 | -0.125 | -0.167 | -0.167 | schematic | met |
-| power | <= 3 mW | 2.18 |  |  |  |  | schematic | met |
+| thd_gain | >= 10 dB | 23.9 |  |  |  |  | schematic | met |
+| tune_error | <= 3.5 % | 1.02 | 0.93 | 0.554 | 1.77 | 0.414 | schematic | met |
+| tune_step | <= 7 % | 2.7 | 2.64 | 1.45 | 4.11 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.64 | 1.42 | 4 | 2.36 | schematic | met |
+| offset | <= 3 mV | 2.14 |  |  |  |  | schematic | met |
+| dc_gain | -0.3 to 0.3 dB | -0.152 | -0.158 | -0.138 | -0.179 | -0.176 | schematic | met |
+| power | <= 3 mW | 2.22 |  |  |  |  | schematic | met |
 | thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
 | noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
 | function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
 | function | >= 35 dB | 40.1 | 40.1 | 39.7 | 39.8 | 39.8 | schematic | met |
-| stability_dm | >= 50 deg | 73.4 | 75 | 70.4 | 74.4 | 69.5 | schematic | met |
+| stability_dm | >= 50 deg | 73.3 | 74.9 | 70.3 | 74.4 | 69.5 | schematic | met |
 | stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
-| startup | <= 50 us | 0.917 | 2.76 | 0.582 | 2.56 | 1.19 | schematic | met |
-| model | <= 2 % | 0.562 | 0.552 | 0.686 | 0.653 | 0.66 | model | met |
-| stability_bias | >= 50 deg | 80.6 | 81.5 | 82.9 | 77.5 | 80.1 | schematic | met |
-| bias_saturation | >= 50 mV | 213 | 94.7 | 217 | 234 | 313 | schematic | met |
-| thd_mismatch | <= -55 dB |  |  |  | -59.3 |  | schematic | met |
-| dc_gain_range | -0.3 to 0.3 dB | -0.0444 | -0.0419 | -0.0598 | 0.0625 | -0.0834 | schematic | met |
+| startup | <= 50 us | 0.933 | 2.76 | 0.581 | 2.57 | 1.19 | schematic | met |
+| model | <= 2 % | 0.564 | 0.557 | 0.682 | 0.651 | 0.661 | model | met |
+| logic_bench | <= 0 checks | 0 |  |  |  |  | configured | met |
+| logic_reset | <= 0 outputs | 0 |  |  |  |  | configured | met |
+| logic_setup | >= 0 ns | 165 |  |  |  |  | configured | met |
+| logic_hold | >= 0 ns | 0.117 |  |  |  |  | configured | met |
+| logic_route | <= 0 violations | 0 |  |  |  |  | configured | met |
+| stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
+| bias_saturation | >= 50 mV | 213 | 94.6 | 217 | 234 | 313 | schematic | met |
+| thd_mismatch | <= -55 dB |  |  |  | -58.7 |  | schematic | met |
+| dc_gain_range | -0.3 to 0.3 dB | -0.152 | -0.159 | -0.138 | -0.179 | -0.177 | schematic | met |
+| startup_undriven | <= 50 us | 2.14 | 1.37 | 1.31 | 2.86 | 2.54 | schematic | met |
+| undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
+| autotune_error | <= 3.5 % | 1.63 | 1.69 | 0.872 | 2.2 | 2.82 | schematic | met |
+| autotune_time | <= 250 us | 146 | 146 | 160 | 133 | 146 | schematic | met |
+| search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
 | row | conditions |
 |---|---|
@@ -184,7 +194,7 @@ At the crossings that the ranges allow beyond the five corners (fast and hot at 
 
 | figure | value | condition | run |
 |---|---|---|---|
-| supply power | 2.18 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of c1c8c82, schematic |
+| supply power | 2.22 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of 17f8225, schematic |
 | output noise, 1 Hz to 300 kHz | 48.8 uVrms | tt, nearest code | same |
 | output noise, worst corner | 59.3 uVrms | ff_hot, code 27 | same |
 | resistor array | 213.3 um by 112.5 um, 24016 um^2 | drawn with dummies and tie ring | same, extracted |
@@ -277,7 +287,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 
 - The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
-- The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch is not yet simulated on transistors: `make autotune-mismatch` has not been run in full (`doc/runs.md`).
+- The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
 - Simulating the filter: ngspice's source stepping scales the logic's supply and code with vdd, and the level shifters' latches then meet a fold. Give dvdd and the code pins from sources that the stepping does not scale, as the project's fixtures do (B sources: dvdd = min(vdd, 1.2 V), each code pin dvdd times its bit). Even so, source stepping misses every nominal operating point at tt and half or more at ss_cold, and ngspice reaches them through its transient operating point (5 ns steps over 10 us), about 25 s each on one core.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.

@@ -93,5 +93,17 @@ Every corner rises with every code. The largest step is from code 0 to 1 and the
 
 ## Start-up search under mismatch (`make autotune-mismatch`)
 
-This run has not been made yet. One whole-circuit search with the logic co-simulated took 10 to 16 minutes of one core at the five corners (`signoff sim` of `autotune` before the sign-off run of commit 489aeb2, schematic), and the cold corners run slower since their operating points need ngspice's transient fallback, so the 60 samples take about 15 core-hours. It did not fit this release's work alongside its sign-off run. Until it is made, the search's accuracy under mismatch is known only from the model: the logic's testbench at ff_cold with the pedestal moved -3, +3 and +7 steps, and a sweep of shifts from -3 to +7 steps in quarter steps outside the bench, ended within 3.5% of 300 kHz every time.
+The full run (30 samples at tt and at ff_cold) has not been made: one whole-circuit search with the logic co-simulated takes about 16 minutes of one core, so the 60 samples take about 16 core-hours. A first part was run by hand on commit 17f8225 (schematic, array extracted): `signoff sim signoff/orrery_tune.toml autotune --corner tt,ff_cold --samples 2 -j 6`, seeds 1 and 2 beside the nominal runs, on a machine that was finishing a sign-off run at the same time.
 
+| run | picked code | nearest code | picked less nearest | error (%) | time to done (us) |
+|---|---|---|---|---|---|
+| tt nominal | 26 | 25 | +1 | 1.63 | 146.2 |
+| tt seed 1 | 27 | 26 | +1 | 2.89 | 146.2 |
+| tt seed 2 | 25 | 24 | +1 | 1.76 | 146.2 |
+| ff_cold nominal | 13 | 14 | -1 | 2.20 | 132.9 |
+| ff_cold seed 1 | 13 | 14 | -1 | 2.61 | 132.9 |
+| ff_cold seed 2 | failed | | | | |
+
+Every finished run ended within 3.5%, on the nearest code's neighbour: one code above it at tt and one below at ff_cold, as in the nominal runs. tt seed 1 came closest to the limit at 2.89%. ff_cold seed 2 gave no figure: its transient stopped with `timestep too small` at node iref 27.1 us into the search (after its first operating point had fallen back to the transient one). This is the same stop that the `decision` testbench meets on high-tone edges (`doc/failures.md`). The whole-circuit testbench cannot rerun its transient, since d_cosim cannot load Icarus twice in one process. The stop is a failure of this run, and its cause is not found.
+
+Before this part, the search's accuracy under mismatch was known only from the model. The logic's testbench at ff_cold with the pedestal moved -3, +3 and +7 steps, and a sweep of shifts from -3 to +7 steps in quarter steps outside the bench, ended within 3.5% of 300 kHz every time.
