@@ -114,4 +114,4 @@ Cause, found after that run: source stepping scales every independent source, th
 The sign-off run of that fixture (`.ci/run` of commit f1595c1, 97 minutes) still had 146 of 1650 operating points of `dc` fall back, 82 of 330 at tt, and 42 of 140 in `stability`. One tt sample's point converged with the up-shifters replaced by ideal comparisons, and also with the comparator removed, so the shifters' latches were still at fault: at the lowest supplies neither input transistor conducts, the latch's two sides are equal, and the stepping most likely passes close to a symmetric point where the circuit's Jacobian is nearly singular. The load that pulls the latch towards out low (Mp1) is now twice as wide as the other, so with no input drive the latch rests with out low, which is also the state of every control at rest. In `signoff sim` after the change, 4 of 110 operating points of `dc` fell back at tt (ten samples), none of the 28 of `stability` and 10 of `tune` at tt, and 1 of 88 of `dc` at ss_cold and ff_cold (four samples each); `noise` at ss_cold still fell back 6 times in 10. The shifter's testbench, run by hand at the five nominal corners, gave 0.84 to 1.63 ns rising and 1.12 to 2.36 ns falling, and a skew of at most 1.32 ns (ss_hot) against 1.45 ns with equal loads.
 
 ## Decision testbench stopped with the comparator swapped
-In `.ci/run` of commit f1595c1 the planted fault comparator_swap did not count: at ff_cold its `decision` run stopped with `timestep too small` at node iref, 5.45 us into the first comparison, so the row gave no value there instead of failing. The stop sits on a falling edge of the high tone (slot 16; with 10 ns largest steps it moved to slot 4, 2.11 us), and it moves with any change to the netlist: the same deck without the fault ran through in the sign-off run, stopped at the same 5.45 us once gmin was raised to 1e-10 S, and with that gmin the faulted deck ran through. A 2 pF capacitor on iref did not clear it. The testbench now reruns a stopped transient once with 20 ns largest steps, and `benches/run.py` accepts one stop for each such rerun and fails on any other. The cause inside the injector or the bias mirrors is not found.
+In `.ci/run` of commit f1595c1 the planted fault comparator_swap did not count: at ff_cold its `decision` run stopped with `timestep too small` at node iref, 5.45 us into the first comparison, so the row gave no value there instead of failing. The stop sits on a falling edge of the high tone (slot 16; with 10 ns largest steps it moved to slot 4, 2.11 us), and it moves with any change to the netlist: the same deck without the fault ran through in the sign-off run, stopped at the same 5.45 us once gmin was raised to 1e-10 S, and with that gmin the faulted deck ran through. A 2 pF capacitor on iref did not clear it. The testbench now reruns a stopped transient once with 20 ns largest steps, and `benches/run.py` accepts one stop for each such rerun and fails on any other. The cause inside the injector or the bias mirrors is not found. The whole-circuit testbench met the same stop at ff_cold, seed 2, 27.1 us into the search (`doc/runs.md`); it cannot rerun its transient, since d_cosim loads Icarus once per process, so that run gave no figure.
