@@ -29,6 +29,8 @@ STOP = (re.compile(r"^doAnalyses: TRAN:  Timestep too small;.*\n", re.M),
         re.compile(r"^tran simulation\(s\) aborted\n", re.M))
 FIGURE = re.compile(r"^figure (\w+) = (\S+)\s*$", re.M)
 NUMBER = re.compile(r"^-?\d+(\.\d*)?([eE][-+]?\d+)?$")
+FALLBACK = "Transient op started"
+fallbacks = 0
 
 
 class BenchError(Exception):
@@ -69,12 +71,14 @@ def deck(bench, header, netlist, folder, found=None):
 
 
 def simulate(bench, folder, found=None):
+    global fallbacks
     text = deck(bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, found)
     path = folder / f"{bench}.deck.spice"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{bench}.log").write_text(log)
+    fallbacks += log.count(FALLBACK)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (bench + '.log')}")
     checked = retried(log)
@@ -235,8 +239,6 @@ def main():
         for line in log.splitlines():
             if line.startswith("search"):
                 print(line)
-        if "Transient op started" in log:
-            print("note: an operating point converged only through ngspice's transient fallback")
         found = figures(log)
         if "search failed" in log and not found:
             return 0
@@ -248,6 +250,8 @@ def main():
             found.update(figures(later))
         if bench in POST:
             POST[bench](folder, found)
+        # a transient operating point is no evidence of the right one
+        found["fallbacks"] = fallbacks
     except (BenchError, thd.RecordError, model_fit.FitError, edges.EdgeError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
