@@ -1,9 +1,8 @@
 orrery-tune distortion for the comparison with the plain-cell copy
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
-.param amp=0.25
-vinp inps 0 dc 1.0 ac 0.5 sin(1.0 {amp} 20k)
-vinn inns 0 dc 1.0 ac -0.5 sin(1.0 {-amp} 20k)
+vinp inps 0 dc 1.0 ac 0.5 sin(1.0 0.25 20k)
+vinn inns 0 dc 1.0 ac -0.5 sin(1.0 -0.25 20k)
 
 .control
 save outp outn
@@ -13,8 +12,9 @@ save outp outn
 ac lin 1 20k 20k
 let gain = mag(v(outp) - v(outn))
 let amplitude = 0.25 / gain
-alterparam amp = $&amplitude
-reset
+let opposite = -amplitude
+alter vinp sin = [ 1.0 $&amplitude 20k ]
+alter vinn sin = [ 1.0 $&opposite 20k ]
 tran 20n 250u 0 20n
 let filtered = v(outp) - v(outn)
 wrdata linear_record.txt filtered

@@ -1,12 +1,12 @@
 orrery-tune plain-cell copy at the filter's corner frequency
 .include "$ROOT/benches/orrery_tune_plain.spice"
-.param amp=0.25 vgate=2.2
+.param vgate=2.2
 vsup vdd 0 {vdd}
 iiref vdd iref 10u
 vcmref vcmsource 0 1.0
 rcmref vcmsource vcm 1k
-vinp inps 0 dc 1.0 ac 0.5 sin(1.0 {amp} 20k)
-vinn inns 0 dc 1.0 ac -0.5 sin(1.0 {-amp} 20k)
+vinp inps 0 dc 1.0 ac 0.5 sin(1.0 0.25 20k)
+vinn inns 0 dc 1.0 ac -0.5 sin(1.0 -0.25 20k)
 rinp inps inp 100
 rinn inns inn 100
 cloadp outp 0 2p
@@ -26,8 +26,7 @@ set count = 0
 while $count < 16
   let middle = ($vg_low + $vg_high) / 2
   set vg = "$&middle"
-  alterparam vgate = $vg
-  reset
+  alter vvg dc = $vg
   ac dec 100 10k 3meg
   let response = db(v(outp) - v(outn))
   meas ac passband find response at=10e3
@@ -52,8 +51,9 @@ end
 ac lin 1 20k 20k
 let gain = mag(v(outp) - v(outn))
 let amplitude = 0.25 / gain
-alterparam amp = $&amplitude
-reset
+let opposite = -amplitude
+alter vinp sin = [ 1.0 $&amplitude 20k ]
+alter vinn sin = [ 1.0 $&opposite 20k ]
 tran 20n 250u 0 20n
 let plainout = v(outp) - v(outn)
 wrdata plain_record.txt plainout

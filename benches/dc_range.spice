@@ -1,23 +1,22 @@
 orrery-tune DC gain at the ends of the input common-mode range
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
-.param incm=1.0
-vinp inps 0 dc {incm} ac 0.5
-vinn inns 0 dc {incm} ac -0.5
+vinp inps 0 dc 1.0 ac 0.5
+vinn inns 0 dc 1.0 ac -0.5
 
 .control
 save outp outn
 @search
 
 * the code stays at the one found at 1.0 V while the driver's common mode moves
-alterparam incm = 0.975
-reset
+alter vinp dc = 0.975
+alter vinn dc = 0.975
 ac lin 1 1 1
 let low = 20 * log10(mag(v(outp) - v(outn)))
 set low = "$&low"
 
-alterparam incm = 1.025
-reset
+alter vinp dc = 1.025
+alter vinn dc = 1.025
 ac lin 1 1 1
 let high = 20 * log10(mag(v(outp) - v(outn)))
 set high = "$&high"
