@@ -51,22 +51,28 @@ cdone l_done 0 5f
 * run on the same mismatch draw.
 rc0 l_c0 c0 1k
 rsc0 s_c0 c0 1e12
-vsc0 s_c0 0 0
+bsc0 s_c0 0 v=v(dvdd)*v(bit0)
+vbit0 bit0 0 dc 0
 rc1 l_c1 c1 1k
 rsc1 s_c1 c1 1e12
-vsc1 s_c1 0 0
+bsc1 s_c1 0 v=v(dvdd)*v(bit1)
+vbit1 bit1 0 dc 0
 rc2 l_c2 c2 1k
 rsc2 s_c2 c2 1e12
-vsc2 s_c2 0 0
+bsc2 s_c2 0 v=v(dvdd)*v(bit2)
+vbit2 bit2 0 dc 0
 rc3 l_c3 c3 1k
 rsc3 s_c3 c3 1e12
-vsc3 s_c3 0 0
+bsc3 s_c3 0 v=v(dvdd)*v(bit3)
+vbit3 bit3 0 dc 0
 rc4 l_c4 c4 1k
 rsc4 s_c4 c4 1e12
-vsc4 s_c4 0 0
+bsc4 s_c4 0 v=v(dvdd)*v(bit4)
+vbit4 bit4 0 dc 0
 rc5 l_c5 c5 1k
 rsc5 s_c5 c5 1e12
-vsc5 s_c5 0 0
+bsc5 s_c5 0 v=v(dvdd)*v(bit5)
+vbit5 bit5 0 dc 0
 rtone_en l_tone_en tone_en 1k
 rstone_en tone_en 0 1e12
 rtone_hp l_tone_hp tone_hp 1k
@@ -126,19 +132,16 @@ echo "search: logic done at $search_us us on code $picked"
 
 * the transistors' nearest code, then the picked code's corner, with the pins
 * handed from the logic to static sources
-let level = dvdd[0]
-set code_high = "$&level"
 foreach pin c0 c1 c2 c3 c4 c5 tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d
   alter r$pin = 1e12
   alter rs$pin = 1k
 end
-set code_by_alter = 1
 set past_range = 1
 @search
 let bits = $picked
-foreach pin c0 c1 c2 c3 c4 c5
-  let level = $code_high * (bits - 2 * floor(bits / 2))
-  alter vs$pin dc = $&level
+foreach bit 0 1 2 3 4 5
+  let level = bits - 2 * floor(bits / 2)
+  alter vbit$bit dc = $&level
   let bits = floor(bits / 2)
 end
 ac dec 100 10k 3meg

@@ -1,7 +1,7 @@
 orrery-tune one decision of the start-up search on either side of 300 kHz
 .include "$ROOT/spice/orrery_tune.spice"
 
-.param period={1/3.6meg} start=1u edge=5n code=32
+.param period={1/3.6meg} start=1u edge=5n
 
 * supplies, reference current, inputs at 1.0 V through 100 ohm, ADC loads
 vsup vdd 0 {vdd}
@@ -15,13 +15,19 @@ rinn inns inn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* code at the logic's levels through 1 kohm
-bc0 c0s 0 v=v(dvdd)*{(floor(code/1)-2*floor(code/2))}
-bc1 c1s 0 v=v(dvdd)*{(floor(code/2)-2*floor(code/4))}
-bc2 c2s 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
-bc3 c3s 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
-bc4 c4s 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
-bc5 c5s 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
+* code at the logic's levels through 1 kohm, each bit set by alter
+vbit0 bit0 0 dc 0
+vbit1 bit1 0 dc 0
+vbit2 bit2 0 dc 0
+vbit3 bit3 0 dc 0
+vbit4 bit4 0 dc 0
+vbit5 bit5 0 dc 1
+bc0 c0s 0 v=v(dvdd)*v(bit0)
+bc1 c1s 0 v=v(dvdd)*v(bit1)
+bc2 c2s 0 v=v(dvdd)*v(bit2)
+bc3 c3s 0 v=v(dvdd)*v(bit3)
+bc4 c4s 0 v=v(dvdd)*v(bit4)
+bc5 c5s 0 v=v(dvdd)*v(bit5)
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -75,8 +81,12 @@ foreach side 0 1
   else
     set code = $above
   end
-  alterparam code = $code
-  reset
+  let bits = $code
+  foreach bit 0 1 2 3 4 5
+    let level = bits - 2 * floor(bits / 2)
+    alter vbit$bit dc = $&level
+    let bits = floor(bits / 2)
+  end
   * At ff_cold the transient has stopped with 'timestep too small' at iref on a
   * falling high-tone edge, at 50 ns and at 10 ns largest steps alike, at points
   * that move with any change to the netlist; a stopped run is rerun once with

@@ -8,6 +8,9 @@ vinn inns 0 dc 1.0 ac -0.5
 save outp outn
 @search
 
+* the margins below read internal nodes, which the search did not save
+delete all
+
 * output compliance at the nearest code: the least V_sd less V_dsat of the first
 * unit of each output, less the 0.125 V signal peak that rides on its gate node
 op
