@@ -58,6 +58,8 @@ def deck(bench, header, netlist, folder, found=None):
         "@search": lambda: (ROOT / "benches" / "search.control").read_text().splitlines(),
         "@probes": lambda: [f'.include "{probes.write(netlist, folder)}"'],
         "@loops": lambda: probes.control(),
+        "@operating": lambda: probes.operating(),
+        "@nodesets": lambda: [f'.include "{probes.nodesets(folder)}"'],
     }
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
@@ -204,6 +206,11 @@ def pre_autotune(folder):
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
 
 
+def pre_stability(folder):
+    # the operating point at each code, which every loop run then starts from
+    simulate("stability_op", folder)
+
+
 def post_autotune(folder, found):
     time, columns = edges.read(folder / "autotune_edges.txt", 12)
     *signals, vdd, dvdd = columns
@@ -213,7 +220,7 @@ def post_autotune(folder, found):
     found["skew_ns"] = 1e9 * (delays.max() - delays.min())
 
 
-PRE = {"autotune": pre_autotune}
+PRE = {"autotune": pre_autotune, "stability": pre_stability}
 POST = {"thd": post_thd, "compare": post_compare, "function": post_function, "model": post_model,
         "autotune": post_autotune}
 # a further deck that runs in its own process with the first one's figures; the
@@ -248,7 +255,7 @@ def main():
             found.update(figures(later))
         if bench in POST:
             POST[bench](folder, found)
-    except (BenchError, thd.RecordError, model_fit.FitError, edges.EdgeError) as error:
+    except (BenchError, thd.RecordError, model_fit.FitError, edges.EdgeError, probes.ProbeError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

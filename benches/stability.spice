@@ -3,6 +3,7 @@ orrery-tune loop stability, each loop broken in place
 .include "$ROOT/benches/fixture.spice"
 vinp inps 0 dc 1.0
 vinn inns 0 dc 1.0
+@nodesets
 
 .control
 @loops

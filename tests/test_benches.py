@@ -71,6 +71,31 @@ def test_split_refuses_net_without_load():
         probes.split(NETLIST, "missing", ["fb"])
 
 
+def write_operating(path, voltages):
+    names = ["v(vdd)", "i(vsup)", *voltages, "v(n.xdut.xm1.nsg13_hv_nmos#di)"]
+    values = [3.3, -1e-3, *voltages.values(), 0.5]
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.9e}"] + [f"\t{value:.9e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_nodesets_follow_the_code(tmp_path):
+    write_operating(tmp_path / "operating_0.raw", {"v(xdut.y1p)": 1.01, "v(xdut.xcells.a3)": 1.0})
+    write_operating(tmp_path / "operating_63.raw", {"v(xdut.y1p)": 0.99, "v(xdut.xcells.a3)": 1.0})
+    lines = probes.nodesets(tmp_path).read_text().splitlines()
+    assert ".nodeset v(vdd)={code == 0 ? 3.3 : 3.3}" in lines
+    assert ".nodeset v(xdut.y1p)={code == 0 ? 1.01 : 0.99}" in lines
+    assert not any("xcells" in line or "#" in line or "i(" in line for line in lines)
+
+
+def test_nodesets_refuse_missing_point(tmp_path):
+    write_operating(tmp_path / "operating_0.raw", {"v(xdut.y1p)": 1.01})
+    with pytest.raises(probes.ProbeError):
+        probes.nodesets(tmp_path)
+
+
 def test_reversals_at_falling_edges_pass():
     period = run.CLOCK_PERIOD
     log = (f"ok\nError: time reversal ({13.5 * period:.9e}->{13.4 * period:.9e}) in Icarus Shim VPI!\n"
