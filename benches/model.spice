@@ -66,6 +66,8 @@ vcap top 0 dc 1.0 ac 1
 xcap top 0 cap_cmim w=40.82u l=40.82u
 
 .nodeset v(m0)=2.2 v(m1)=2.2 v(m2)=2.2 v(m3)=2.2
+* the DC figures come from the first AC run's operating point
+.option keepopinfo
 
 .control
 save m0 m1 m2 m3 vm0#branch vm1#branch vm2#branch vm3#branch
@@ -73,12 +75,6 @@ save m0 m1 m2 m3 vm0#branch vm1#branch vm2#branch vm3#branch
 foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
   alterparam code = $code
   reset
-  op
-  * gate nodes carry two cells' tuning current each
-  let i_cell = (i(vm0) + i(vm1) + i(vm2) + i(vm3)) / 8
-  let v_c = (v(m0) + v(m1) + v(m2) + v(m3)) / 4 - 1.0
-  set i_cell = "$&i_cell"
-  set v_c = "$&v_c"
 
   * damping and second-input cells, whose gate node follows their own ends:
   * conductance at 1 kHz and capacitance end to end at 300 kHz, the last of three points
@@ -91,6 +87,14 @@ foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
   let c_q = (imag(b4[2]) + imag(b5[2]) + imag(b6[2]) + imag(b7[2])) / 4 / (2 * pi * 300e3)
   set g_q = "$&g_q"
   set c_q = "$&c_q"
+
+  * tuning current and control voltage at that run's operating point, where the
+  * gate nodes carry two cells' tuning current each
+  setplot previous
+  let i_cell = (i(vm0) + i(vm1) + i(vm2) + i(vm3)) / 8
+  let v_c = (v(m0) + v(m1) + v(m2) + v(m3)) / 4 - 1.0
+  set i_cell = "$&i_cell"
+  set v_c = "$&v_c"
 
   * input and feedback cells: in the filter the gate node's share of their
   * current cancels between the two sides, so drive their pairs in opposition

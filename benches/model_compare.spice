@@ -3,6 +3,8 @@ orrery-tune corner frequency of the transistors for the model's comparison
 .include "$ROOT/benches/fixture.spice"
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
+* the offset comes from the centre code's AC operating point
+.option keepopinfo
 
 .control
 save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
@@ -16,7 +18,27 @@ set last = @@last
 while $code <= $last
   alterparam code = $code
   reset
-  ac dec 100 1 3meg
+
+  * The full sweep runs where its response is written or its DC gain read.
+  * Elsewhere the sweep starts on the full sweep's last point below 10 kHz
+  * (point 399 of 647), so the corner is read between the same frequencies.
+  set full = 0
+  if $centre >= 0
+    if $code = $first
+      set full = 1
+    end
+    if $code = $centre
+      set full = 1
+    end
+    if $code = $last
+      set full = 1
+    end
+  end
+  if $full = 1
+    ac dec 100 1 3meg
+  else
+    ac dec 100 9871.6926155824 3meg
+  end
   let response = db(v(outp) - v(outn))
   meas ac passband find response at=10e3
   let edge = passband - 3.0103
@@ -24,16 +46,8 @@ while $code <= $last
   echo "transistors: code $code corner $&corner Hz"
 
   * responses at both ends and in the middle of the first pass, for the datasheet
-  if $centre >= 0
-    if $code = $first
-      wrdata response_code_$code response
-    end
-    if $code = $centre
-      wrdata response_code_$code response
-    end
-    if $code = $last
-      wrdata response_code_$code response
-    end
+  if $full = 1
+    wrdata response_code_$code response
   end
   if $code = $centre
     * each OTA's gain in place, W_T from the imaginary part of its inverse at 300 kHz
@@ -48,7 +62,7 @@ while $code <= $last
     let pins = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
     meas ac dc_gain find pins at=1
     echo "figure dc_gain = $&dc_gain"
-    op
+    setplot previous
     let offset = (v(outp) - v(outn)) * 1000
     echo "figure output_offset_mv = $&offset"
   end
