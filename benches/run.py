@@ -208,7 +208,9 @@ def pre_autotune(folder):
 
 def pre_stability(folder):
     # the operating point at each code, which every loop run then starts from
-    simulate("stability_op", folder)
+    log = simulate("stability_op", folder)
+    if "Transient op started" in log:
+        print("note: an operating point converged only through ngspice's transient fallback")
 
 
 def post_autotune(folder, found):
