@@ -16,8 +16,12 @@ set first = @@first
 set code = @@first
 set last = @@last
 while $code <= $last
-  alterparam code = $code
-  reset
+  let bits = $code
+  foreach bit 0 1 2 3 4 5
+    let level = bits - 2 * floor(bits / 2)
+    alter vbit$bit dc = $&level
+    let bits = floor(bits / 2)
+  end
 
   * The full sweep runs where its response is written or its DC gain read.
   * Elsewhere the sweep starts on the full sweep's last point below 10 kHz

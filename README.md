@@ -168,7 +168,7 @@ The architecture splits each cell into two series halves if the ratio is under 3
 
 The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the bench hands the pins to static sources with `alter`, since d_cosim cannot load Icarus twice in one process, and runs the nearest-code search and the picked code's AC run on the same mismatch draw. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
 
-Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process: a bisection on the AC -3 dB frequency, then both neighbours of the nearest code. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
+Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. The code is set by `alter` on six bit sources, so the circuit and its mismatch draw stay loaded between runs. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
 The `stability` testbench makes two AC runs for each of its seven loops at each code, and every AC run finds its own operating point. `benches/stability_op.spice` first writes the operating point at codes 0 and 63, and `benches/stability.spice` takes it back as nodesets, from which Newton's method converges in about 14 iterations where gmin stepping took about 500. The nodesets only set the starting point, so the margins are those of the circuit as drawn.
 
