@@ -37,11 +37,15 @@ sim: netlists layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails, so one CI run shows every verdict
+# both configurations run at once and even when one fails, so one CI run shows
+# every verdict; the array's short runs fill the cores while the filter's longest
+# runs finish
 signoff: netlists layout
 	status=0; \
-	signoff run signoff/rarray.toml || status=1; \
+	signoff run signoff/rarray.toml > build/signoff_rarray.log 2>&1 & rarray=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$rarray || status=1; \
+	cat build/signoff_rarray.log; \
 	exit $$status
 
 test: unit rules model signoff
