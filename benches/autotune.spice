@@ -51,27 +51,27 @@ cdone l_done 0 5f
 * run on the same mismatch draw.
 rc0 l_c0 c0 1k
 rsc0 s_c0 c0 1e12
-bsc0 s_c0 0 v=v(dvdd)*v(bit0)
+bsc0 s_c0 0 v=v(dvdd)*(v(bit0) > 0)
 vbit0 bit0 0 dc 0
 rc1 l_c1 c1 1k
 rsc1 s_c1 c1 1e12
-bsc1 s_c1 0 v=v(dvdd)*v(bit1)
+bsc1 s_c1 0 v=v(dvdd)*(v(bit1) > 0)
 vbit1 bit1 0 dc 0
 rc2 l_c2 c2 1k
 rsc2 s_c2 c2 1e12
-bsc2 s_c2 0 v=v(dvdd)*v(bit2)
+bsc2 s_c2 0 v=v(dvdd)*(v(bit2) > 0)
 vbit2 bit2 0 dc 0
 rc3 l_c3 c3 1k
 rsc3 s_c3 c3 1e12
-bsc3 s_c3 0 v=v(dvdd)*v(bit3)
+bsc3 s_c3 0 v=v(dvdd)*(v(bit3) > 0)
 vbit3 bit3 0 dc 0
 rc4 l_c4 c4 1k
 rsc4 s_c4 c4 1e12
-bsc4 s_c4 0 v=v(dvdd)*v(bit4)
+bsc4 s_c4 0 v=v(dvdd)*(v(bit4) > 0)
 vbit4 bit4 0 dc 0
 rc5 l_c5 c5 1k
 rsc5 s_c5 c5 1e12
-bsc5 s_c5 0 v=v(dvdd)*v(bit5)
+bsc5 s_c5 0 v=v(dvdd)*(v(bit5) > 0)
 vbit5 bit5 0 dc 0
 rtone_en l_tone_en tone_en 1k
 rstone_en tone_en 0 1e12

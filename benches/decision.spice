@@ -22,12 +22,12 @@ vbit2 bit2 0 dc 0
 vbit3 bit3 0 dc 0
 vbit4 bit4 0 dc 0
 vbit5 bit5 0 dc 1
-bc0 c0s 0 v=v(dvdd)*v(bit0)
-bc1 c1s 0 v=v(dvdd)*v(bit1)
-bc2 c2s 0 v=v(dvdd)*v(bit2)
-bc3 c3s 0 v=v(dvdd)*v(bit3)
-bc4 c4s 0 v=v(dvdd)*v(bit4)
-bc5 c5s 0 v=v(dvdd)*v(bit5)
+bc0 c0s 0 v=v(dvdd)*(v(bit0) > 0)
+bc1 c1s 0 v=v(dvdd)*(v(bit1) > 0)
+bc2 c2s 0 v=v(dvdd)*(v(bit2) > 0)
+bc3 c3s 0 v=v(dvdd)*(v(bit3) > 0)
+bc4 c4s 0 v=v(dvdd)*(v(bit4) > 0)
+bc5 c5s 0 v=v(dvdd)*(v(bit5) > 0)
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k

@@ -13,7 +13,9 @@ bdsup dvdd 0 v=min(v(vdd), {dvdd}*min(1, {start}+(1-{start})*time/{ramp}))
 iiref vdd iref 10u
 
 * code at the logic's levels through 1 kohm, as a standard cell drives it; the
-* nearest-code search sets each bit by alter
+* nearest-code search sets each bit by alter. Source stepping scales the bit
+* sources as well, so a bit counts as set at any level above zero and the pins
+* follow dvdd alone, as in the B sources above.
 .param code=32
 vbit0 bit0 0 dc {floor(code/1)-2*floor(code/2)}
 vbit1 bit1 0 dc {floor(code/2)-2*floor(code/4)}
@@ -21,12 +23,12 @@ vbit2 bit2 0 dc {floor(code/4)-2*floor(code/8)}
 vbit3 bit3 0 dc {floor(code/8)-2*floor(code/16)}
 vbit4 bit4 0 dc {floor(code/16)-2*floor(code/32)}
 vbit5 bit5 0 dc {floor(code/32)-2*floor(code/64)}
-bc0 c0s 0 v=v(dvdd)*v(bit0)
-bc1 c1s 0 v=v(dvdd)*v(bit1)
-bc2 c2s 0 v=v(dvdd)*v(bit2)
-bc3 c3s 0 v=v(dvdd)*v(bit3)
-bc4 c4s 0 v=v(dvdd)*v(bit4)
-bc5 c5s 0 v=v(dvdd)*v(bit5)
+bc0 c0s 0 v=v(dvdd)*(v(bit0) > 0)
+bc1 c1s 0 v=v(dvdd)*(v(bit1) > 0)
+bc2 c2s 0 v=v(dvdd)*(v(bit2) > 0)
+bc3 c3s 0 v=v(dvdd)*(v(bit3) > 0)
+bc4 c4s 0 v=v(dvdd)*(v(bit4) > 0)
+bc5 c5s 0 v=v(dvdd)*(v(bit5) > 0)
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
