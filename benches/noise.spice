@@ -4,9 +4,6 @@ orrery-tune output noise
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
 
-* KLU breaks .noise
-.option sparse
-
 .control
 save outp outn
 @search

@@ -95,7 +95,7 @@ The stretch row noise (60 uVrms from 1 Hz to 300 kHz) read 65.3 uVrms at ss_hot 
 Attempt 1, kept: C1 from 7.5 pF to 10 pF and C2 from 15 pF to 20 pF per side (four and eight units), and each cell's two transistors from 6.8 um to 9 um wide, so the conductance keeps its ratio to the capacitance and every corner keeps its code. The rhigh legs, DAC and OTAs are unchanged. With the array from its schematic and the bias block's replica still 6.8 um wide, `signoff sim` of `noise` gave 58.3 uVrms at ss_hot and 59.3 uVrms at ff_hot, and `tune`, `thd` and `stability` at the five corners held every row (THD -67.5 dB at ff_cold, common-mode phase margin 55.4 deg at ss_hot). The array's layout script now takes the channel width as a parameter, and the gate node's pole on the extracted array fell from 422 kHz to 307 kHz at ff_cold. The replica of the cell in the bias block (`Mr1`, `Mr2`) then took the cells' 9 um width at the same 0.4 uA feed, so it keeps the cell's geometry; its lower current density lowers the pedestal a little, and `signoff sim` of `tune` moved the nearest code from 23 to 25 at tt and to 51 at ss_hot, with the bias block's least saturation margin at 212.9 mV (tt) and 216.8 mV (ss_hot). In `.ci/run` of commit c1c8c82, with the array extracted, the noise read 58.3 uVrms at ss_hot and 59.3 uVrms at ff_hot, and every row was met. The change cost some THD under mismatch: `make thd-mismatch` at c1c8c82 gave a worst sample of -56.3 dB at ff_cold against -57.5 dB before, with 20 of 30 samples there above -65 dB against 14 (`doc/runs.md`).
 
 ## Operating points that took nine seconds each
-With the wider cells, `.ci/run` of commit ecfa9d5 passed but took 2048 s, over its 30 minutes; the `dc` bench's 150 mismatch runs took 7100 s of the 12500 s of simulation. Each operating point took about 3200 Newton iterations: Newton from the nodesets, dynamic gmin stepping and true gmin stepping all ended in NaN at the first iteration, and only source stepping then converged. With the OTAs' rppd zero resistors replaced by ideal resistors in a copy of the deck, dynamic gmin stepping completed, so the NaN comes from those resistors' model at the first iteration. The fix is `gminsteps=0 noopiter` in the filter's simulator options, which goes straight to source stepping: one `dc` run (tt, seed 2, one thread) took 20.9 s against 95.6 s, with the same code and figures within 3e-5 dB and 1e-5 mV. At ss_cold and ff_cold with seed 3, source stepping fails as well and ngspice falls back to its transient operating point, as it did before the change; the figures of those runs agreed with the earlier ones to the same digits.
+With the wider cells, `.ci/run` of commit ecfa9d5 passed but took 2048 s, over its 30 minutes; the `dc` bench's 150 mismatch runs took 7100 s of the 12500 s of simulation. Each operating point took about 3200 Newton iterations: Newton from the nodesets, dynamic gmin stepping and true gmin stepping all ended in NaN at the first iteration, and only source stepping then converged. With the OTAs' rppd zero resistors replaced by ideal resistors in a copy of the deck, dynamic gmin stepping completed, and the NaN was put down to those resistors' model. That was wrong (see the entry on operating points without limiting below): the rppd resistors are not the cause. The fix then was `gminsteps=0 noopiter` in the filter's simulator options, which goes straight to source stepping: one `dc` run (tt, seed 2, one thread) took 20.9 s against 95.6 s, with the same code and figures within 3e-5 dB and 1e-5 mV. At ss_cold and ff_cold with seed 3, source stepping fails as well and ngspice falls back to its transient operating point, as it did before the change; the figures of those runs agreed with the earlier ones to the same digits.
 
 ## Inputs carried to the supply with no driver
 With the inputs held only by 1 Tohm until a driver connected at 40 us, `benches/startup_undriven.spice` (`signoff sim` at tt, code 32, array extracted) read the input common mode at 3.19 V when the driver arrived. The common-mode reference `vci` is sensed from the inputs, the OTAs put their outputs there, and the cells carry that level back to the inputs, so nothing holds the loop's common mode, and the tuning current that leaves the input cells towards the pins lifts it. A weak pull of `vci` alone cannot hold it: the input cells' share of the tuning current lifts the inputs about 70 mV above `vci`, and a 20 Mohm pull leaves the loop a gain of 0.98, which turns those 70 mV into volts. Each input is now held near 0.3 vdd by an rhigh divider of about 100 kohm Thevenin in `cm_sense`. A 200 kohm divider left 1.49 V at ff_cold, code 63. With 100 kohm the highest pin before the driver connects is 1.30 V at ff_cold, code 63, and 1.15 V at tt, code 32. The 100 ohm driver sees 100 kohm beside each input, 0.009 dB of gain, and the divider's noise current reaches the output through the 100 ohm source only.
@@ -115,3 +115,20 @@ The sign-off run of that fixture (`.ci/run` of commit f1595c1, 97 minutes) still
 
 ## Decision testbench stopped with the comparator swapped
 In `.ci/run` of commit f1595c1 the planted fault comparator_swap did not count: at ff_cold its `decision` run stopped with `timestep too small` at node iref, 5.45 us into the first comparison, so the row gave no value there instead of failing. The stop sits on a falling edge of the high tone (slot 16; with 10 ns largest steps it moved to slot 4, 2.11 us), and it moves with any change to the netlist: the same deck without the fault ran through in the sign-off run, stopped at the same 5.45 us once gmin was raised to 1e-10 S, and with that gmin the faulted deck ran through. A 2 pF capacitor on iref did not clear it. The testbench now reruns a stopped transient once with 20 ns largest steps, and `benches/run.py` accepts one stop for each such rerun and fails on any other. The cause inside the injector or the bias mirrors is not found. The whole-circuit testbench met the same stop at ff_cold, seed 2, 27.1 us into the search (`doc/runs.md`); it cannot rerun its transient, since d_cosim loads Icarus once per process, so that run gave no figure.
+
+## Nearest-code search that simulated codes twice
+The first search bisected on the AC -3 dB frequency and then simulated the two codes around the target and the far neighbour of the nearest one, so it took nine AC runs for seven codes, and each run started a new operating point (codes 32, 16, 24, 28, 26, 25, 25, 26, 27 in a `dc` run at tt). `benches/search.control` now keeps every code's corner, takes its second trial from a typical slope and then secant steps inside the bracket, and never runs a code twice. `signoff sim` of `tune` at the five corners gave the same nearest codes and figures in four passes (five at ff_cold), and `dc` at tt with seeds 1 to 4 and at ff_cold with seeds 2 to 4 the same codes and figures in four or five.
+
+## Every code began with a reset
+Each pass set the code by `alterparam` and `reset`, and ngspice parses the whole deck again on a reset, 1.1 s at tt. The code is now set by `alter` on six bit sources (`vbit0` to `vbit5` in the fixtures), so the circuit and its mismatch draw stay loaded. A `dc` run at tt, seeds 1 and 2, then took 20 s and 22 s of one core with the same figures (within 2e-5 dB of the runs with a reset per pass).
+
+Two faults came with it. The plain copy's gate search in `compare_plain` first set the gate by `alter` while the transient that followed still began with `reset`, which drops every `alter`, so the plain copy ran at its default gate and `thd_gain_db` read 25.12 dB at tt against 23.85 dB. The input amplitude is now set by `alter` on the sine sources as well, so no bench resets after its search. In `tune` the search's `save outp outn` then also held for the operating point after it, and the margins' internal nodes were missing, so ngspice reported an invalid expression. The testbench now clears the save list before that point.
+
+## Code bits scaled by source stepping
+With the code pins given as dvdd times a bit source, source stepping scaled the bits with vdd and met the level shifters' fold again: in `signoff sim` of `dc` at ss_cold with seeds 1 and 2, dynamic and true gmin stepping failed at every code, source stepping failed too, and all five operating points of each sample fell back to the transient one (176 s and 129 s of one core). A bit now counts as set at any level above zero, so the pins follow dvdd alone as before, and the same samples reached every point by source stepping with no fallback.
+
+## Newton followed by source stepping alone
+Leaving gmin stepping out (`optran 1 0 1`) was tried in `signoff sim` of `dc` with seeds 1 and 2 at tt, ss_cold and ff_cold. Source stepping then failed on 1 of 5 points of each tt sample, 4 of 5 of the second ss_cold sample and every point of both ff_cold samples, all of which fell back to the transient operating point, and the fallback moved the tt corner from 300840 Hz to 300944 Hz at code 26. The order stays Newton, dynamic gmin stepping, true gmin stepping and source stepping.
+
+## A looser tolerance for the search's transients
+With `reltol=1e-3` in place of 1e-4, one comparison period of the `decision` testbench at tt (code 17) took 172 timepoints against 2585, but it stopped with `timestep too small` at node iref 2.11 us into the period, on a high-tone edge. The tolerance stays at 1e-4. At 1e-4 the period takes 9174 iterations in 66 s, 5.7 ms of device evaluation each, and 680 of its 2585 timepoints are rejected by the truncation error; a larger iteration limit (`itl4=40`) changed nothing.
