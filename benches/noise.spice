@@ -7,6 +7,9 @@ vinn inns 0 dc 1.0 ac -0.5
 .control
 save outp outn
 @search
+
+* .noise saves nothing under the search's save list
+delete all
 noise v(outp, outn) vinp dec 20 1 300k
 let noise_uvrms = onoise_total * 1e6
 echo "figure code = $nearest"

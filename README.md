@@ -170,6 +170,8 @@ The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its o
 
 Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. The code is set by `alter` on six bit sources, so the circuit and its mismatch draw stay loaded between runs. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
+Every operating point is found by Newton's method, then dynamic and true gmin stepping, then source stepping (ngspice's own order). Where all of them fail, ngspice falls back to a transient operating point with 5 ns steps over 10 us, which is no evidence of the right point. `benches/run.py` prints each command testbench's number of such fallbacks as the figure `fallbacks`, and row op_fallbacks holds it at 0 for `dc` at every corner and mismatch sample. The fixtures give the logic's supply as a B source, min(vdd, dvdd), and each code pin as that supply where its bit source is above zero, so source stepping scales neither and the level shifters' latches meet no fold.
+
 The `stability` testbench makes two AC runs for each of its seven loops at each code, and every AC run finds its own operating point. `benches/stability_op.spice` first writes the operating point at codes 0 and 63, and `benches/stability.spice` takes it back as nodesets, from which Newton's method converges in about 14 iterations where gmin stepping took about 500. The nodesets only set the starting point, so the margins are those of the circuit as drawn.
 
 ### Real-number model
