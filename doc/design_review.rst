@@ -272,3 +272,19 @@ circuit, and the run that covers it.
      - The current ratio is 7 to 9 (0.7778), the nearest ratio of small
        counts to the 0.7787 that takes this in.
      - row autotune_error
+   * - F4
+     - The sign-off took 4969 s and then 7437 s against its aim of 30 minutes.
+       Every operating point went straight to source stepping or to the
+       transient fallback, which is no evidence of the right point, and the
+       nearest-code search ran nine AC passes for seven codes, each after a
+       reset.
+     - CI over its limit
+     - Newton, gmin stepping and source stepping in ngspice's order, with the
+       fallback counted in every testbench. The search simulates each code once
+       in four or five passes and sets the code by ``alter``. The stability
+       and model testbenches reuse operating points. Not fixed at its cause: Newton still ends in NaN
+       at the first iteration from the fixtures' nodesets, and both kinds of
+       gmin stepping fail at ss_cold on some samples, where source stepping
+       then takes about 25 s of one core for each point.
+     - row op_fallbacks (``dc``, 30 samples at five corners); the core-time
+       table in ``doc/runs.md`` and the time that ``.ci/run`` prints
