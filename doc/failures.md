@@ -132,3 +132,12 @@ Leaving gmin stepping out (`optran 1 0 1`) was tried in `signoff sim` of `dc` wi
 
 ## A looser tolerance for the search's transients
 With `reltol=1e-3` in place of 1e-4, one comparison period of the `decision` testbench at tt (code 17) took 172 timepoints against 2585, but it stopped with `timestep too small` at node iref 2.11 us into the period, on a high-tone edge. The tolerance stays at 1e-4. At 1e-4 the period takes 9174 iterations in 66 s, 5.7 ms of device evaluation each, and 680 of its 2585 timepoints are rejected by the truncation error; a larger iteration limit (`itl4=40`) changed nothing.
+
+## Operating points without Newton limiting
+PSP103 and r3_cmc run as OSDI models with no Newton limiting, so from the fixtures' sixteen nodesets Newton ends in NaN at the first iteration (tt, seed 8, code 25, with gmin and source stepping off: every node NaN after one iteration), and every operating point takes dynamic gmin stepping, 584 iterations and about 4 s of one core at tt. The rppd resistors are not the cause, against the entry on operating points that took nine seconds each. Runs on a test copy of the design, none of it in the filter as committed:
+- Dynamic and true gmin stepping fail at ss_cold on some samples because the OTAs' common-mode reference comes from the input through the 0.93 Mohm sense strings, and the added gmin drags it down. With an ideal 1.0 V on the OTAs' reference, dynamic gmin stepping completed in 845 iterations. A DC sweep of that reference from 0 to 1 V was smooth, so the circuit has no fold there.
+- Source stepping fails at ss_cold on some samples. A sweep of all sources together showed steps in the bias block near vdd = 0.5 V.
+- The pedestal converter alone, with ideal inputs, fails Newton from zero in a limit cycle, with p_gate thrown above vdd while its input pair is saturated. A 3 Mohm resistor from p_gate to p_d1 let it converge in 97 iterations, and 10 and 30 Mohm did not; it was dropped because it lowers the loop gain.
+- Code shifters that hold no state let Newton converge from nodesets of another code. A first one, an NMOS against a PMOS mirrored from the DAC's unit current, threw its inner node to 330 V at the first iteration with its bit low. One with an rhigh pull-up of about 1 Mohm to vdd converged, and with about 200 nodesets fitted over vdd at each corner Newton reached every point of `dc` at five corners with four samples in 42 to 87 iterations, about 1.8 s each at tt. It draws about 3.3 uA for each high bit at code 63 and moved the power at tt from 2.22 to 2.28 mW. It was not taken into the filter in time to be checked on every row.
+
+The filter still reaches its points by gmin stepping and, at ss_cold, by source stepping after both kinds of gmin stepping fail (about 25 s each). In `.ci/run` of commit 37a1f1a, four of the 30 `dc` samples at ss_cold fell back to the transient operating point, so row op_fallbacks is listed in `signoff/pending`.
