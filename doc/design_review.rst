@@ -284,7 +284,7 @@ circuit, and the run that covers it.
        in four or five passes and sets the code by ``alter``. The stability
        and model testbenches reuse operating points. Not fixed at its cause: Newton still ends in NaN
        at the first iteration from the fixtures' nodesets, and both kinds of
-       gmin stepping fail at ss_cold on some samples, where source stepping
+       gmin stepping fail at the cold corners on some samples, where source stepping
        then takes about 25 s of one core for each point.
      - row op_fallbacks (``dc``, 30 samples at five corners); the core-time
        table in ``doc/runs.md`` and the time that ``.ci/run`` prints

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Core time of a sign-off or simulation folder, read from its run folders.
 
-Each run folder holds the header.spice that signoff writes before the run starts;
+Each run folder holds the cells.spice that signoff writes before the run starts;
 the run ends with the last file written into the folder. One run is one ngspice
 process on one core, so its span is its core time.
 """
@@ -10,10 +10,10 @@ import sys
 
 
 def runs(top):
-    for header in sorted(top.rglob("header.spice")):
-        folder = header.parent
+    for cells in sorted(top.rglob("cells.spice")):
+        folder = cells.parent
         written = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
-        yield folder.parent.relative_to(top), written - header.stat().st_mtime
+        yield folder.parent.relative_to(top), written - cells.stat().st_mtime
 
 
 def table(top):

@@ -288,7 +288,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 - The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`, schematic): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
-- Simulating the filter: ngspice's source stepping scales the logic's supply and code with vdd, and the level shifters' latches then meet a fold. Give dvdd and the code pins from sources that the stepping does not scale, as the project's fixtures do (a B source dvdd = min(vdd, 1.2 V), and each code pin at dvdd where its bit source is above zero), and set the code by `alter` on the bit sources rather than by a reset. Let ngspice try Newton, gmin stepping and source stepping in its own order, with Sparse, since source stepping failed with KLU on a `dc` sample at ff_cold that it reaches with Sparse. Newton still ends in NaN at the first iteration, so every point takes gmin stepping (about 4 s of one core at tt) or, at ss_cold, source stepping after both kinds of gmin stepping fail (about 25 s). In `.ci/run` of commit 37a1f1a, 4 of 150 `dc` samples, all at ss_cold, still fell back to the transient operating point (5 ns steps over 10 us) on 1 to 5 of their points.
+- Simulating the filter: ngspice's source stepping scales the logic's supply and code with vdd, and the level shifters' latches then meet a fold. Give dvdd and the code pins from sources that the stepping does not scale, as the project's fixtures do (a B source dvdd = min(vdd, 1.2 V), and each code pin at dvdd where its bit source is above zero), and set the code by `alter` on the bit sources rather than by a reset. Let ngspice try Newton, gmin stepping and source stepping in its own order, with Sparse, since source stepping failed with KLU on a `dc` sample at ff_cold that it reaches with Sparse. Newton still ends in NaN at the first iteration, so every point takes gmin stepping (about 4 s of one core at tt) or, at ss_cold, source stepping after both kinds of gmin stepping fail (about 25 s). In `.ci/run` of commit 37a1f1a, 7 of 150 `dc` samples, four at ss_cold and three at ff_cold, still fell back to the transient operating point (5 ns steps over 10 us) on 1 to 6 of their points.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.
 - The input common mode is characterized from 0.975 V to 1.025 V. Outside that range the DC gain is not specified, and the model warns.

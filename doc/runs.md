@@ -107,3 +107,40 @@ The full run (30 samples at tt and at ff_cold) has not been made: one whole-circ
 Every finished run ended within 3.5%, on the nearest code's neighbour: one code above it at tt and one below at ff_cold, as in the nominal runs. tt seed 1 came closest to the limit at 2.89%. ff_cold seed 2 gave no figure: its transient stopped with `timestep too small` at node iref 27.1 us into the search (after its first operating point had fallen back to the transient one). This is the same stop that the `decision` testbench meets on high-tone edges (`doc/failures.md`). The whole-circuit testbench cannot rerun its transient, since d_cosim cannot load Icarus twice in one process. The stop is a failure of this run, and its cause is not found.
 
 Before this part, the search's accuracy under mismatch was known only from the model. The logic's testbench at ff_cold with the pedestal moved -3, +3 and +7 steps, and a sweep of shifts from -3 to +7 steps in quarter steps outside the bench, ended within 3.5% of 300 kHz every time.
+
+## Core time of the sign-off
+
+`.ci/run` of commit 37a1f1a on a clean clone with an empty HOME, on 2026-12-26 from 21:46, on the 8-core machine that also ran one or two hand simulations of another copy of the design at the same time. `signoff run signoff/orrery_tune.toml` ended SIGNOFF OPEN, with only row op_fallbacks unmet and listed in `signoff/pending`, and `signoff/rarray.toml` ran beside it. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The machine held more processes than cores for most of the run, so these spans overstate the core time a little.
+
+| testbench | runs | core-s | longest (s) |
+|---|---|---|---|
+| spec/dc | 150 | 10034 | 411 |
+| spec/autotune | 5 | 6769 | 1504 |
+| spec/thd | 15 | 5076 | 750 |
+| spec/model | 5 | 2067 | 1186 |
+| spec/dc_range | 25 | 1639 | 264 |
+| faults/dac_bit2_gate/run/spec/model | 5 | 1493 | 633 |
+| faults/comparator_swap/run/spec/decision | 5 | 1325 | 515 |
+| spec/decision | 5 | 1215 | 466 |
+| spec/function | 5 | 1210 | 509 |
+| spec/tune | 5 | 680 | 395 |
+| spec/stability | 5 | 675 | 254 |
+| spec/startup_undriven | 5 | 594 | 131 |
+| spec/compare | 1 | 448 | 448 |
+| spec/startup | 5 | 367 | 88 |
+| spec/noise | 5 | 355 | 217 |
+| faults/dead_pedestal/run/spec/function | 1 | 261 | 261 |
+| spec/flow | 1 | 185 | 185 |
+| faults/logic_early_polarity/run/spec/logic | 1 | 61 | 61 |
+| spec/logic | 1 | 18 | 18 |
+| spec/power | 1 | 12 | 12 |
+| all | 251 | 34484 | |
+
+The array's configuration, beside it:
+
+| testbench | runs | core-s | longest (s) |
+|---|---|---|---|
+| spec/ratio | 150 | 1683 | 21 |
+| all | 150 | 1683 | |
+
+The same table for `.ci/run` of commit 50a2abd (7437 s) gave 18398 core-s for `dc`, 7751 for `autotune`, 4703 for `thd`, 2376 for `stability`, 2019 and 1800 for `model` and its fault, and about 47800 in all. `dc` now costs about half as much, because each sample's search takes four or five AC runs and sets its code by `alter`, but its samples at the cold corners still cost 100 to 400 s each where both kinds of gmin stepping fail before source stepping. `stability` costs about a quarter of what it did. `model` costs the same, because its ss_cold run fell back to the transient operating point on 9 points (1186 s). The whole-circuit search is one transient of 15 to 25 minutes for each corner, and its five runs start only once the locked rows' runs have been handed out, because signoff starts the runs in the order of the rows, so they set the end of the run. In all the sign-off took about 34500 core-s (575 core-minutes) against the budget of about 200.
