@@ -64,7 +64,7 @@ The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-26 
 | autotune_time | <= 250 us | 146 | 146 | 160 | 133 | 146 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
-In the same run the planted faults failed their rows at every corner that had ended when this was written: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -80.2 dB so no rejection was printed, and dac_bit2_gate moved fc_error_pct to 3.72% to 17.8% at tt, ss_hot, ff_cold and ff_hot. Its ss_cold run and logic_early_polarity's verdict had not been printed yet, and the time of the whole `.ci/run` is not known here.
+All four planted faults failed their rows in the same run: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -80.2 dB so no rejection was printed, dac_bit2_gate moved fc_error_pct to 3.72% to 17.8%, and logic_early_polarity failed logic_bench. The whole `.ci/run` took 5741 s, against the aim of 30 minutes (see the core-time table in `doc/runs.md`).
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 

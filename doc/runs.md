@@ -110,7 +110,7 @@ Before this part, the search's accuracy under mismatch was known only from the m
 
 ## Core time of the sign-off
 
-`.ci/run` of commit 37a1f1a on a clean clone with an empty HOME, on 2026-12-26 from 21:46, on the 8-core machine that also ran one or two hand simulations of another copy of the design at the same time. `signoff run signoff/orrery_tune.toml` ended SIGNOFF OPEN, with only row op_fallbacks unmet and listed in `signoff/pending`, and `signoff/rarray.toml` ran beside it. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The machine held more processes than cores for most of the run, so these spans overstate the core time a little.
+`.ci/run` of commit 37a1f1a on a clean clone with an empty HOME, on 2026-12-26 from 21:46, took 5741 s and exited 0, on the 8-core machine that also ran one or two hand simulations of another copy of the design at the same time. `signoff run signoff/orrery_tune.toml` ended SIGNOFF OPEN, with only row op_fallbacks unmet and listed in `signoff/pending`, and `signoff/rarray.toml` ran beside it. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The machine held more processes than cores for most of the run, so these spans overstate the core time a little.
 
 | testbench | runs | core-s | longest (s) |
 |---|---|---|---|
@@ -119,7 +119,7 @@ Before this part, the search's accuracy under mismatch was known only from the m
 | spec/thd | 15 | 5076 | 750 |
 | spec/model | 5 | 2067 | 1186 |
 | spec/dc_range | 25 | 1639 | 264 |
-| faults/dac_bit2_gate/run/spec/model | 5 | 1493 | 633 |
+| faults/dac_bit2_gate/run/spec/model | 5 | 1493 (ss_cold still running when read) | 633 |
 | faults/comparator_swap/run/spec/decision | 5 | 1325 | 515 |
 | spec/decision | 5 | 1215 | 466 |
 | spec/function | 5 | 1210 | 509 |
