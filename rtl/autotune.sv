@@ -20,7 +20,6 @@ module autotune (
   // decisions 0 to 5 set bits 5 to 0, decision 6 is the half code
   localparam int HALF = 6;
   localparam int EARLY_DECISIONS = 2;
-  localparam int VOTED_FROM = 4;
   localparam logic [5:0] FIRST_TRIAL = 6'd32;
 
   // The sampling edges were chosen with the real-number model at the -3 dB code
@@ -47,12 +46,10 @@ module autotune (
   logic [5:0] code;
   logic       early;
   logic       high;
-  logic [1:0] votes_high, votes_low;
 
   logic       dither;
-  logic       decided, outcome, ask_early, finished;
+  logic       ask_early, finished;
   logic [5:0] final_code;
-  logic [1:0] votes_high_next, votes_low_next;
   logic [5:0] trial_next;
   logic [5:0] first_slot, second_slot;
 
@@ -77,29 +74,20 @@ module autotune (
     second_slot = early ? 6'(SECOND_SAMPLE - EARLY_SHIFT) : 6'(SECOND_SAMPLE);
   end
 
-  // votes and the next trial
+  // next trial
   always_comb begin
-    votes_high_next = votes_high + {1'b0, high};
-    votes_low_next = votes_low + {1'b0, !high};
     ask_early = !high && !early && decision < 3'(EARLY_DECISIONS);
-    if (decision < 3'(VOTED_FROM)) begin
-      decided = !ask_early;
-      outcome = high;
-    end else begin
-      decided = votes_high_next == 2'd2 || votes_low_next == 2'd2;
-      outcome = votes_high_next == 2'd2;
-    end
 
     trial_next = trial;
     if (decision != 3'(HALF)) begin
-      if (outcome)
+      if (high)
         trial_next[3'd5 - decision] = 1'b0;
       if (decision != 3'd5)
         trial_next[3'd4 - decision] = 1'b1;
     end
 
-    finished = decided && (decision == 3'(HALF) || (decision == 3'd5 && trial_next == 6'd63));
-    final_code = (decision == 3'(HALF) && !outcome) ? trial + 6'd1 : trial_next;
+    finished = !ask_early && (decision == 3'(HALF) || (decision == 3'd5 && trial_next == 6'd63));
+    final_code = (decision == 3'(HALF) && !high) ? trial + 6'd1 : trial_next;
   end
 
   always_ff @(posedge clk or negedge run_clear_n)
@@ -113,8 +101,6 @@ module autotune (
       early <= 1'b0;
       dither <= 1'b0;
       high <= 1'b0;
-      votes_high <= '0;
-      votes_low <= '0;
       tone_en <= 1'b0;
       tone_hp <= 1'b0;
       tone_hn <= 1'b0;
@@ -153,14 +139,8 @@ module autotune (
 
           // decision
           if (slot == 6'(PROCESS)) begin
-            if (ask_early) begin
-              early <= 1'b1;
-            end else begin
-              early <= 1'b0;
-              votes_high <= decided ? 2'd0 : votes_high_next;
-              votes_low <= decided ? 2'd0 : votes_low_next;
-            end
-            if (decided) begin
+            early <= ask_early;
+            if (!ask_early) begin
               trial <= trial_next;
               decision <= decision + 3'd1;
             end

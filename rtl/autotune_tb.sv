@@ -12,7 +12,7 @@ module autotune_tb;
   localparam real COMPARATOR_DELAY = 20.0;
   localparam real TARGET = 300e3;
   localparam real ERROR_LIMIT = 3.5;
-  localparam real TIME_LIMIT = 200e3;
+  localparam real TIME_LIMIT = 120e3;
   localparam real DONE_TIMEOUT = 400e3;
   localparam logic [5:0] FIRST_TRIAL = 6'd32;
 
@@ -70,7 +70,10 @@ module autotune_tb;
     $display("check %-28s %s  %s", name, pass ? "pass" : "FAIL", detail);
     if (!pass) begin
       failures++;
-      failed = failed == "" ? name : {failed, ", ", name};
+      if (failed == "")
+        failed = name;
+      else
+        failed = {failed, ", ", name};
     end
   endtask
 
@@ -101,14 +104,14 @@ module autotune_tb;
   always @(negedge cmp_s)
     first_sample = voutp - voutn;
 
-  // the longest search, every early comparison asked for and every vote split
+  // forced verdicts in the order of the comparisons, low after the last
   bit forced = 0;
   int compared = 0;
-  bit split_votes[15] = '{0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1};
+  string verdicts = "";
 
   always @(posedge cmp_d) begin
     if (forced)
-      verdict = compared < 15 ? split_votes[compared] : 1'b0;
+      verdict = compared < verdicts.len() && verdicts[compared] == "1";
     else
       verdict = (voutp - voutn - first_sample) / SCALE + offset > 0.0;
     compared++;
@@ -243,6 +246,26 @@ module autotune_tb;
     run_time.push_back(took);
   endtask
 
+  // A search on forced verdicts must take exactly one comparison for each decision,
+  // plus the early one where either of the first two says low.
+  task automatic forced_search(input string name, input string readings, input int comparisons,
+                               input logic [5:0] expected);
+    real start, took;
+    between_edges(20.0);
+    rst_n = 1'b0;
+    verdicts = readings;
+    forced = 1;
+    between_edges(50.0);
+    rst_n = 1'b1;
+    start = $realtime;
+    compared = 0;
+    wait_done(start, took);
+    check({name, " in time"}, took >= 0.0 && took <= TIME_LIMIT && compared == comparisons,
+          $sformatf("%0d comparisons, %0d expected, done after %.1f us", compared, comparisons, took / 1e3));
+    check({name, " code"}, done === 1'b1 && c === expected, $sformatf("code %0d, %0d expected", c, expected));
+    forced = 0;
+  endtask
+
   // -3 dB frequency of a code from tones, as the model's own bench finds it
   real corner_of[64];
   bit corner_known[64];
@@ -291,7 +314,7 @@ module autotune_tb;
   end
 
   initial begin
-    real start, took;
+    real start;
     bit pass;
     int nearest;
     real chosen_error, nearest_error;
@@ -349,16 +372,17 @@ module autotune_tb;
     rst_n = 1'b0;
     between_edges(60.0);
     rst_n = 1'b1;
-    #(120e3 * 1ns);
+    #(60e3 * 1ns);
     between_edges(70.0);
+    pass = tone_en === 1'b1 && done === 1'b0;
     rst_n = 1'b0;
-    #1 pass = c === FIRST_TRIAL && done === 1'b0 && quiet();
+    #1 pass &= c === FIRST_TRIAL && done === 1'b0 && quiet();
     between_edges(130.0);
     rst_n = 1'b1;
     start = $realtime;
     @(posedge tone_en);
     #1 pass &= c === FIRST_TRIAL;
-    check("reset restarts the search", pass, "outputs reset at once, first trial again after release");
+    check("reset restarts the search", pass, "search under way, outputs reset at once, first trial again after release");
     finish_search("reset mid-search, +1 mV", start);
 
     // auto falling during the search, then rising again
@@ -368,10 +392,11 @@ module autotune_tb;
     auto = 1'b0;
     between_edges(80.0);
     auto = 1'b1;
-    #(90e3 * 1ns);
+    #(50e3 * 1ns);
     between_edges(100.0);
+    pass = tone_en === 1'b1 && done === 1'b0;
     auto = 1'b0;
-    #1 pass = c === d_in && quiet() && done === 1'b0;
+    #1 pass &= c === d_in && quiet() && done === 1'b0;
     between_edges(60.0);
     d_in = 6'd50;
     #1 pass &= c === d_in;
@@ -379,24 +404,17 @@ module autotune_tb;
       @(negedge clk);
       pass &= c === d_in && quiet() && done === 1'b0;
     end
-    check("auto falling abandons", pass, "c follows d_in at once, tones, comparator and done low");
+    check("auto falling abandons", pass, "search under way, c follows d_in at once, tones, comparator and done low");
     between_edges(45.0);
     auto = 1'b1;
     start = $realtime;
     finish_search("auto falling and rising, -1 mV", start);
 
-    // longest search
-    between_edges(20.0);
-    rst_n = 1'b0;
-    forced = 1;
-    between_edges(50.0);
-    rst_n = 1'b1;
-    start = $realtime;
-    compared = 0;
-    wait_done(start, took);
-    check("longest search in time", took >= 0.0 && took <= TIME_LIMIT && compared == 15,
-          $sformatf("%0d comparisons, done after %.1f us", compared, took / 1e3));
-    forced = 0;
+    // forced searches
+    forced_search("longest search", "000000101", 9, 6'd61);
+    forced_search("single verdicts", "1110100", 7, 6'd6);
+    forced_search("all high", "1111111", 7, 6'd0);
+    forced_search("all low", "00000000", 8, 6'd63);
 
     check("comparator and tone timing", protocol_errors == 0, $sformatf("%0d violations", protocol_errors));
     check("no unknown output", unknown_outputs == 0, $sformatf("%0d unknown", unknown_outputs));
