@@ -255,9 +255,11 @@ circuit, and the run that covers it.
    * - C2
      - A majority of three on every decision took 373 us.
      - search time
-     - One vote for the first four decisions, a majority of three for the
-       last two and the half code, with no settling period.
-     - rows autotune_time and logic_bench (done within 200 us in the model)
+     - One comparison for every decision, with no settling period. A
+       majority of three gains nothing against the comparator's kT/C noise
+       (about 0.1 mV on 0.4 pF), since 1% of frequency moves the decided
+       difference by 1 to 3 mV.
+     - rows autotune_time and logic_bench (done within 120 us in the model)
    * - C3
      - The outputs swing beyond the characterised 1.0 Vppd at the lowest code
        the search visits.

@@ -93,7 +93,7 @@ With `auto` high, the logic `autotune` tunes the filter after every release of `
 | I_L, low tone | 7 units | 5.39 uA at tt |
 | I_H, high tone | 9 units | 6.93 uA at tt |
 
-A successive-approximation search from the MSB then sets the code, starting at code 32. Each comparison takes one low-tone period of 48 clocks (13.3 us), and the code changes at the period's first edge, 6.4 us before the first sample. The first four decisions take one comparison each, and each of the first two also compares at the edges two clocks earlier and calls the corner high if either comparison does, because far above 300 kHz a single edge misses the output's peak and reads the wrong way. The last two bits take a majority of three. A last decision at the half code, with the code alternating between k and k + 1 on successive clocks, keeps k if the corner there is high and k + 1 otherwise, so the search ends on the nearer of the two codes around 300 kHz. The logic then holds the code, turns the tones and the comparator off and raises `done`. The longest sequence takes 15 comparisons, 199.7 us. With `auto` low, `c` follows `d_in` and the tones and comparator stay off. A reset or `auto` falling during the search abandons it at once.
+A successive-approximation search from the MSB then sets the code, starting at code 32. Each comparison takes one low-tone period of 48 clocks (13.3 us), and the code changes at the period's first edge, 6.4 us before the first sample. Every decision takes one comparison. When the first comparison of either of the first two decisions reads low, it is repeated at the edges two clocks earlier and the corner is called high if either comparison does, because far above 300 kHz a single edge misses the output's peak and reads the wrong way. A last decision at the half code, with the code alternating between k and k + 1 on successive clocks, keeps k if the corner there is high and k + 1 otherwise, so the search ends on the nearer of the two codes around 300 kHz. The logic then holds the code, turns the tones and the comparator off and raises `done`. The longest sequence takes nine comparisons, 119.7 us in the logic testbench. With `auto` low, `c` follows `d_in` and the tones and comparator stay off. A reset or `auto` falling during the search abandons it at once.
 
 The injector (`inject`) takes the 10 uA of `itone` into a 13-unit PMOS diode, so each unit carries about 0.77 uA. The low tone is 7 units and the high tone 9, each a PMOS source steered into one summing node with a matched NMOS sink steered from the other; at the high tone's zero both are steered into a dump node held near 1.0 V, so they stay saturated. The steering switches tie straight to x1p and x1n. With `tone_en` low the sources and sinks are off, and their leakage equals at most 3.0 uV of input offset at 125 C (`inject` testbench, schematic). Over 10 fixed-seed samples at tt the ratio I_L/I_H stayed within 0.21% of 7/9, with a sigma of 0.12%.
 
