@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-CELLS := ota rarray tune_dac bias rarray_plain shift shift_down inject compar
+CELLS := ota rarray tune_dac bias rarray_plain shift shift_code shift_down inject compar
 PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

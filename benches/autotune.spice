@@ -96,6 +96,11 @@ xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 .nodeset v(xdut.ib1)={vdd-1.1} v(xdut.ib2)={vdd-1.1}
 .nodeset v(xdut.m0)=2.2 v(xdut.m1)=2.2 v(xdut.m2)=2.2 v(xdut.m3)=2.2
 
+* the corner's nodesets at the code that the logic starts from; the search after
+* the transient keeps them, since a reset would restart the logic
+.param code=32
+@corner
+
 .control
 save outp outn xdut.y1p xdut.y1n l_done l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 vdd dvdd
 + l_tone_hp l_tone_hn l_tone_l l_cmp_s l_cmp_d xdut.thp xdut.thn xdut.tl xdut.cs xdut.cd

@@ -1,11 +1,13 @@
 orrery-tune distortion for the comparison with the plain-cell copy
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5 sin(1.0 0.25 20k)
 vinn inns 0 dc 1.0 ac -0.5 sin(1.0 -0.25 20k)
 
 .control
 save outp outn
+set code_by_reset
 @search
 
 * 1.0 Vppd at the output

@@ -1,12 +1,14 @@
 orrery-tune offset and DC gain
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
 .option keepopinfo
 
 .control
 save outp outn inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.y1p xdut.y1n
+set code_by_reset
 @search
 
 * One AC analysis at 1 Hz gives the gain, and keepopinfo keeps its operating point

@@ -1,11 +1,13 @@
 orrery-tune DC gain at the ends of the input common-mode range
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
 
 .control
 save outp outn
+set code_by_reset
 @search
 
 * the code stays at the one found at 1.0 V while the driver's common mode moves

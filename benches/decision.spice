@@ -15,13 +15,14 @@ rinn inns inn 100
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* code at the logic's levels through 1 kohm, each bit set by alter
-vbit0 bit0 0 dc 0
-vbit1 bit1 0 dc 0
-vbit2 bit2 0 dc 0
-vbit3 bit3 0 dc 0
-vbit4 bit4 0 dc 0
-vbit5 bit5 0 dc 1
+* code at the logic's levels through 1 kohm, set by parameter and reset
+.param code=32
+vbit0 bit0 0 dc {floor(code/1)-2*floor(code/2)}
+vbit1 bit1 0 dc {floor(code/2)-2*floor(code/4)}
+vbit2 bit2 0 dc {floor(code/4)-2*floor(code/8)}
+vbit3 bit3 0 dc {floor(code/8)-2*floor(code/16)}
+vbit4 bit4 0 dc {floor(code/16)-2*floor(code/32)}
+vbit5 bit5 0 dc {floor(code/32)-2*floor(code/64)}
 bc0 c0s 0 v=v(dvdd)*(v(bit0) > 0)
 bc1 c1s 0 v=v(dvdd)*(v(bit1) > 0)
 bc2 c2s 0 v=v(dvdd)*(v(bit2) > 0)
@@ -61,8 +62,10 @@ xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 .nodeset v(xdut.y1p)=1 v(xdut.y1n)=1 v(outp)=1 v(outn)=1
 .nodeset v(xdut.ib1)={vdd-1.1} v(xdut.ib2)={vdd-1.1}
 .nodeset v(xdut.m0)=2.2 v(xdut.m1)=2.2 v(xdut.m2)=2.2 v(xdut.m3)=2.2
+@corner
 
 .control
+set code_by_reset
 @search
 
 * eight codes below the nearest the corner is low, eight above it is high, and
@@ -81,12 +84,8 @@ foreach side 0 1
   else
     set code = $above
   end
-  let bits = $code
-  foreach bit 0 1 2 3 4 5
-    let level = bits - 2 * floor(bits / 2)
-    alter vbit$bit dc = $&level
-    let bits = floor(bits / 2)
-  end
+  alterparam code = $code
+  reset
   * At ff_cold the transient has stopped with 'timestep too small' at iref on a
   * falling high-tone edge, at 50 ns and at 10 ns largest steps alike, at points
   * that move with any change to the netlist; a stopped run is rerun once with

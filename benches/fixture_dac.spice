@@ -20,12 +20,12 @@ rc2 c2s c2 1k
 rc3 c3s c3 1k
 rc4 c4s c4 1k
 rc5 c5s c5 1k
-xshift0 vdd dvdd 0 c0 d0 d0_b shift
-xshift1 vdd dvdd 0 c1 d1 d1_b shift
-xshift2 vdd dvdd 0 c2 d2 d2_b shift
-xshift3 vdd dvdd 0 c3 d3 d3_b shift
-xshift4 vdd dvdd 0 c4 d4 d4_b shift
-xshift5 vdd dvdd 0 c5 d5 d5_b shift
+xshift0 vdd 0 c0 d0 shift_code
+xshift1 vdd 0 c1 d1 shift_code
+xshift2 vdd 0 c2 d2 shift_code
+xshift3 vdd 0 c3 d3 shift_code
+xshift4 vdd 0 c4 d4 shift_code
+xshift5 vdd 0 c5 d5 shift_code
 
 xbias vdd 0 iref cm ib1 ib2 iu iped itone icmp bias
 xdac vdd 0 iu iped d0 d1 d2 d3 d4 d5 m0 m1 m2 m3 cm cm cm cm tune_dac

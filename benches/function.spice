@@ -1,6 +1,7 @@
 orrery-tune whole-filter function in a transient
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 
 * 100 kHz and 3 MHz tones of 0.25 Vppd each, differential
 vinp inps tonep dc 0 ac 0.5 sin(0 0.0625 100k)
@@ -11,6 +12,7 @@ vinn2 tonen 0 dc 1.0 sin(1.0 -0.0625 3meg)
 .control
 save outp outn inp inn
 set past_range
+set code_by_reset
 @search
 tran 5n 30u 0 5n
 let vout = v(outp) - v(outn)

@@ -19,12 +19,12 @@ bc2 c2 0 v=v(dvdd)*{(floor(code/4)-2*floor(code/8))}
 bc3 c3 0 v=v(dvdd)*{(floor(code/8)-2*floor(code/16))}
 bc4 c4 0 v=v(dvdd)*{(floor(code/16)-2*floor(code/32))}
 bc5 c5 0 v=v(dvdd)*{(floor(code/32)-2*floor(code/64))}
-xshift0 vdd dvdd 0 c0 d0 d0_b shift
-xshift1 vdd dvdd 0 c1 d1 d1_b shift
-xshift2 vdd dvdd 0 c2 d2 d2_b shift
-xshift3 vdd dvdd 0 c3 d3 d3_b shift
-xshift4 vdd dvdd 0 c4 d4 d4_b shift
-xshift5 vdd dvdd 0 c5 d5 d5_b shift
+xshift0 vdd 0 c0 d0 shift_code
+xshift1 vdd 0 c1 d1 shift_code
+xshift2 vdd 0 c2 d2 shift_code
+xshift3 vdd 0 c3 d3 shift_code
+xshift4 vdd 0 c4 d4 shift_code
+xshift5 vdd 0 c5 d5 shift_code
 xdac vdd 0 iu iped d0 d1 d2 d3 d4 d5 dm0 dm1 dm2 dm3 x1p x1n x2p x2n tune_dac
 vx1p x1p 0 1.0
 vx1n x1n 0 1.0
@@ -66,6 +66,7 @@ vcap top 0 dc 1.0 ac 1
 xcap top 0 cap_cmim w=40.82u l=40.82u
 
 .nodeset v(m0)=2.2 v(m1)=2.2 v(m2)=2.2 v(m3)=2.2
+@blocks
 * the DC figures come from the first AC run's operating point
 .option keepopinfo
 

@@ -1,6 +1,7 @@
 orrery-tune corner frequency of the transistors for the model's comparison
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
 * the offset comes from the centre code's AC operating point
@@ -16,12 +17,8 @@ set first = @@first
 set code = @@first
 set last = @@last
 while $code <= $last
-  let bits = $code
-  foreach bit 0 1 2 3 4 5
-    let level = bits - 2 * floor(bits / 2)
-    alter vbit$bit dc = $&level
-    let bits = floor(bits / 2)
-  end
+  alterparam code = $code
+  reset
 
   * The full sweep runs where its response is written or its DC gain read.
   * Elsewhere the sweep starts on the full sweep's last point below 10 kHz

@@ -1,11 +1,13 @@
 orrery-tune output noise
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5
 vinn inns 0 dc 1.0 ac -0.5
 
 .control
 save outp outn
+set code_by_reset
 @search
 
 * .noise saves nothing under the search's save list

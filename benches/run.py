@@ -50,6 +50,25 @@ def taken(found, name):
     return f"{found[name]:.9g}"
 
 
+def corner_nodesets():
+    return ROOT / "benches" / "nodesets" / f"{environment('SIGNOFF_CORNER')}.spice"
+
+
+def block_nodesets(folder):
+    """The corner's nodesets on the bias block, the DAC and the up-shifters, for
+    testbenches that hold those blocks at the top level."""
+    lines = []
+    for line in corner_nodesets().read_text().splitlines():
+        match = re.match(r"\.nodeset v\(xdut\.((xbias|xdac|xshift[0-5])\..*|iu|iped|d[0-5]|m[0-3])\)", line)
+        if match:
+            lines.append(line.replace(f"v(xdut.{match[1]})", f"v({match[1]})", 1))
+        elif line.startswith(".param") or line.startswith(".nodeset v(iref)"):
+            lines.append(line)
+    path = folder / "block_nodesets.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def deck(bench, header, netlist, folder, found=None):
     source = ROOT / "benches" / f"{bench}.spice"
     try:
@@ -62,6 +81,8 @@ def deck(bench, header, netlist, folder, found=None):
         "@loops": lambda: probes.control(),
         "@operating": lambda: probes.operating(),
         "@nodesets": lambda: [f'.include "{probes.nodesets(folder)}"'],
+        "@corner": lambda: [f'.include "{corner_nodesets()}"'],
+        "@blocks": lambda: [f'.include "{block_nodesets(folder)}"'],
     }
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:

@@ -17,6 +17,12 @@ xa vdd dvdd 0 ina outa outa_b shift
 xb vdd dvdd 0 inb outb outb_b shift
 xc vdd dvdd 0 inc outc outc_b shift
 
+* code shifter, on a supply of its own so that its pull-up current is read apart
+vvddc vddc 0 {vdd}
+re sa ine 1k
+xe vddc 0 ine oute shift_code
+cle oute 0 50f
+
 * switch gates
 cla outa 0 50f
 clab outa_b 0 50f
@@ -36,7 +42,7 @@ set num_threads=1
 * the configuration's node shunts and gmin would read as idle current, so both
 * are lowered
 option rshunt=1e30 gmin=1e-15
-save v(sa) v(ina) v(inb) v(inc) v(outa) v(outa_b) v(outb) v(outb_b) v(outc) v(outc_b) v(ind) v(outd) v(half) v(dhalf) i(vvdd) i(vdvdd)
+save v(ine) v(oute) i(vvddc) v(sa) v(ina) v(inb) v(inc) v(outa) v(outa_b) v(outb) v(outb_b) v(outc) v(outc_b) v(ind) v(outd) v(half) v(dhalf) i(vvdd) i(vdvdd)
 tran 0.1n 2600n
 
 * measures print only the figures below
@@ -111,6 +117,18 @@ let rest[0] = abs(idd_high) + abs(iddl_high)
 let rest[1] = abs(idd_low) + abs(iddl_low)
 let idle_pa = vecmax(rest) * 1e12
 
-print rise_ns fall_ns skew_ns down_ns idle_pa
+* code shifter: delays both ways, and its current with the bit high
+meas tran ine_r when v(ine)=v(dhalf) rise=2 > /dev/null
+meas tran ine_f when v(ine)=v(dhalf) fall=2 > /dev/null
+meas tran oute_r when v(oute)=v(half) rise=2 > /dev/null
+meas tran oute_f when v(oute)=v(half) fall=2 > /dev/null
+let code_delay = vector(2)
+let code_delay[0] = oute_r - ine_r
+let code_delay[1] = oute_f - ine_f
+let code_ns = vecmax(code_delay) * 1e9
+meas tran code_high avg i(vvddc) from=1700n to=1800n > /dev/null
+let code_ua = abs(code_high) * 1e6
+
+print rise_ns fall_ns skew_ns down_ns idle_pa code_ns code_ua
 .endc
 .end

@@ -1,6 +1,7 @@
 orrery-tune distortion at 20 kHz
 .include "$ROOT/spice/orrery_tune.spice"
 .include "$ROOT/benches/fixture.spice"
+@corner
 vinp inps 0 dc 1.0 ac 0.5 sin(1.0 0.25 20k)
 vinn inns 0 dc 1.0 ac -0.5 sin(1.0 -0.25 20k)
 
@@ -11,6 +12,7 @@ xcfloor floorout 0 cap_cmim w=40.82u l=40.82u
 
 .control
 save outp outn floorout xdut.x1p xdut.x1n
+set code_by_reset
 @search
 
 * input level for 1.0 Vppd at the output

@@ -27,12 +27,12 @@ xcells inp outp inn outn y1p y1p y1n y1n
 + m0 m1 m2 m3 vss rarray
 
 * code and search controls from the logic's supply
-xshift0 vdd dvdd vss c0 d0 d0_b shift
-xshift1 vdd dvdd vss c1 d1 d1_b shift
-xshift2 vdd dvdd vss c2 d2 d2_b shift
-xshift3 vdd dvdd vss c3 d3 d3_b shift
-xshift4 vdd dvdd vss c4 d4 d4_b shift
-xshift5 vdd dvdd vss c5 d5 d5_b shift
+xshift0 vdd vss c0 d0 shift_code
+xshift1 vdd vss c1 d1 shift_code
+xshift2 vdd vss c2 d2 shift_code
+xshift3 vdd vss c3 d3 shift_code
+xshift4 vdd vss c4 d4 shift_code
+xshift5 vdd vss c5 d5 shift_code
 xshiften vdd dvdd vss tone_en ten ten_b shift
 xshifthp vdd dvdd vss tone_hp thp thp_b shift
 xshifthn vdd dvdd vss tone_hn thn thn_b shift

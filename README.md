@@ -4,7 +4,7 @@ orrery-tune is a tunable, fully differential second-order Butterworth low-pass f
 
 The filter is a Tow-Thomas biquad of two Miller OTAs. Its eight resistors are MOS transistors linearized by their own common mode: each cell's gate sits at the midpoint of two matched 1 Mohm rhigh resistors from its drain and source, so the gate drive no longer follows the signal, and a tuning current injected into that midpoint raises the gate by a control voltage V_c. Cells whose ends carry the same voltages share one gate node (m0 to m3). A binary-weighted PMOS current DAC sets V_c, and matched NMOS sinks at the summing nodes return the injected current so that no DC flows through the channels.
 
-The start-up search tunes each die itself. The logic `autotune` injects two tones made from the 3.6 MHz clock as currents into OTA1's summing nodes (`inject`), a 300 kHz three-level tone and a 75 kHz square tone, and a sampling comparator on the outputs (`compar`) decides whether the filter's gain at 300 kHz is above or below 1/sqrt(2) of its DC gain. A successive-approximation search from the MSB then sets the code. Every control passes from dvdd to vdd through a level shifter (`shift`), and the decision comes back through `shift_down`.
+The start-up search tunes each die itself. The logic `autotune` injects two tones made from the 3.6 MHz clock as currents into OTA1's summing nodes (`inject`), a 300 kHz three-level tone and a 75 kHz square tone, and a sampling comparator on the outputs (`compar`) decides whether the filter's gain at 300 kHz is above or below 1/sqrt(2) of its DC gain. A successive-approximation search from the MSB then sets the code. Every control passes from dvdd to vdd through a level shifter (`shift` for the tones and the comparator, `shift_code` for the code), and the decision comes back through `shift_down`.
 
 ```
              +------------------------- R_fb (m0, m1), crossed --------------------+
@@ -17,7 +17,7 @@ The start-up search tunes each die itself. The logic `autotune` injects two tone
                          ^       |                                  |              |
                          |  sinks s1p/s1n                           |              |
                          |       |                                  |              |
-  c0..c5 --[ shift ]--> [ tune_dac ] -- m0..m3 --> cell gate nodes                 |
+  c0..c5 --[ shift_code ]--> [ tune_dac ] -- m0..m3 --> cell gate nodes            |
                          |                                                         |
   tone_*, cmp_* --[ shift ]---------------------------------------------------------+
   cmp_out <--[ shift_down ]---------------------------------------------------------+
@@ -86,6 +86,7 @@ The longer runs outside CI (THD under mismatch at every corner, the tuning path 
 | tune_dac | schematic `cells/tune_dac.sch`, typed out by `cells/tune_dac.py` | vdd vss iu iped d0..d5 m0..m3 s1p s1n s2p s2n |
 | bias | schematic `cells/bias.sch` | vdd vss iref vcm ib1 ib2 iu iped itone icmp |
 | shift | schematic `cells/shift.sch` | vdd dvdd vss in out out_b |
+| shift_code | schematic `cells/shift_code.sch` | vdd vss in out |
 | shift_down | schematic `cells/shift_down.sch` | vdd dvdd vss in out |
 | inject | schematic `cells/inject.sch` | vdd vss ib x1p x1n en en_b hp hp_b hn hn_b l l_b |
 | compar | schematic `cells/compar.sch` | vdd vss ib inp inn en en_b s s_b d d_b out out_b |
@@ -114,7 +115,7 @@ The filter has no common-mode reference pin. Both OTAs and the bias block's repl
 
 Each input is held near 0.3 vdd by an rhigh divider of about 100 kohm Thevenin in `cm_sense`, so undriven inputs no longer carry the common mode to the supply. The 100 ohm driver sees it as 0.009 dB of gain.
 
-The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand. Those of shift, shift_down, inject and compar are their cells' source as committed. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
+The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand. Those of shift, shift_code, shift_down, inject and compar are their cells' source as committed. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
 
 A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. At tt and V_c of about 1.21 V the `ratio` testbench read 39.1 to 39.7 kohm per cell over 30 samples (`.ci/run` of commit c1c8c82, extracted), against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
 
@@ -163,13 +164,13 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | decision | `benches/decision.spice` | one comparison of the search driven with the logic's sequence, eight codes either side of the nearest code, and how many decisions are right |
 | logic | `benches/logic.py` with `rtl/autotune_tb.sv` and `rtl/autotune_reset_tb.sv` | failed checks of the logic's testbench around the real-number model, and unknown outputs in the reset test |
 | flow | `flow/run.sh` | setup and hold slack of the routed logic at the slow and fast Liberty corners with a 5% derate, and the violations left |
-| shift, inject, compar | `benches/shift.spice`, `benches/inject.spice`, `benches/compar.spice` | the search's analog blocks alone: shifter delays and skew, tone currents and their ratio, the comparator's residual offset and delay |
+| shift, inject, compar | `benches/shift.spice`, `benches/inject.spice`, `benches/compar.spice` | the search's analog blocks alone: shifter delays and skew, the code shifter's delay and current, tone currents and their ratio, the comparator's residual offset and delay |
 
 The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the bench hands the pins to static sources with `alter`, since d_cosim cannot load Icarus twice in one process, and runs the nearest-code search and the picked code's AC run on the same mismatch draw. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
 
-Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. The code is set by `alter` on six bit sources, so the circuit and its mismatch draw stay loaded between runs. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
+Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. In the testbenches built on `benches/fixture.spice`, and in `decision`, the code is a parameter set by `alterparam` and a reset, so that the corner's nodesets follow it. `autotune` sets six bit sources by `alter`, because a reset would restart the logic. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
-Every operating point is found by Newton's method, then dynamic and true gmin stepping, then source stepping (ngspice's own order). Where all of them fail, ngspice falls back to a transient operating point with 5 ns steps over 10 us, which is no evidence of the right point. `benches/run.py` prints each command testbench's number of such fallbacks as the figure `fallbacks`, and row op_fallbacks holds it at 0 for `dc` at every corner and mismatch sample. The fixtures give the logic's supply as a B source, min(vdd, dvdd), and each code pin as that supply where its bit source is above zero, so source stepping scales neither and the level shifters' latches meet no fold.
+Every operating point is found by Newton's method, then dynamic and true gmin stepping, then source stepping (ngspice's own order). Where all of them fail, ngspice falls back to a transient operating point with 5 ns steps over 10 us, which is no evidence of the right point. `benches/run.py` prints each command testbench's number of such fallbacks as the figure `fallbacks`, and row op_fallbacks holds it at 0 for `dc` at every corner and mismatch sample. Newton's method converges directly from the corner's nodesets (`benches/nodesets/CORNER.spice`, pasted where a deck reads `@corner`), one for each node outside the array and the common-mode sense strings, the pins iref, inp, inn, outp and outn included. Each is fitted as a constant plus one step for each code bit, from the operating points at codes 0, 1, 2, 4, 8, 16, 32 and 63 that `tools/nodesets.py` runs through the `operating` testbench, and the files are generated by that script. The code's level shifters (`shift_code`) hold no state, so each code has one operating point. The `model` bench's first deck takes the same nodesets on its bias block, DAC and shifters (`@blocks`). The fixtures give the logic's supply as a B source, min(vdd, dvdd), and each code pin as that supply where its bit source is above zero, so source stepping scales neither.
 
 The `stability` testbench makes two AC runs for each of its seven loops at each code, and every AC run finds its own operating point. `benches/stability_op.spice` first writes the operating point at codes 0 and 63, and `benches/stability.spice` takes it back as nodesets, from which Newton's method converges in about 14 iterations where gmin stepping took about 500. The nodesets only set the starting point, so the margins are those of the circuit as drawn.
 

@@ -99,7 +99,7 @@ The injector (`inject`) takes the 10 uA of `itone` into a 13-unit PMOS diode, so
 
 The comparator (`compar`) samples outp and outn on two 0.4 pF cap_cmim capacitors through transmission gates that stay closed while `cmp_en` is high. While `cmp_s` is high its first stage's inputs are shorted and both preamplifier stages store their offsets on coupling capacitors. The falling edge of `cmp_s` takes the first sample, and from then on two resistor-loaded stages (gain about 114) amplify only the change of outp - outn, which a latch decides after `cmp_d` rises. Its residual offset is -0.011 mV at tt, with a sigma of 0.055 mV over 10 fixed-seed samples, and it decides 0.5 mV beyond its threshold within 6.5 to 8.2 ns at every corner (`compar` testbench, schematic). It draws about 125 uA while `cmp_en` is high and nothing otherwise, and loads each output by at most 0.45 pF when on and about 6 fF when off.
 
-Every control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. The shifters' delays are 1.6 to 3.3 ns and the skew among the tone and sampling edges is at most 0.46 ns (`autotune` testbench in `.ci/run` of commit 17f8225, schematic, array extracted).
+Every tone and comparator control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. Each code bit has a shifter without a latch (`shift_code`): an input transistor against a 1 Mohm rhigh pull-up, and an inverter. It draws 2.2 to 4.4 uA from vdd while its bit is high and switches within 29 ns (`shift` testbench with `signoff sim` at the five corners, schematic), far inside the 6.4 us from a code change to the next sample, and it holds no state, so each code has one operating point. The shifters' delays are 1.6 to 3.3 ns and the skew among the tone and sampling edges is at most 0.46 ns (`autotune` testbench in `.ci/run` of commit 17f8225, schematic, array extracted).
 
 The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes in `.ci/run` of commit 17f8225 on a clean clone (schematic, array extracted).
 
@@ -288,7 +288,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 - The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`, schematic): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
-- Simulating the filter: ngspice's source stepping scales the logic's supply and code with vdd, and the level shifters' latches then meet a fold. Give dvdd and the code pins from sources that the stepping does not scale, as the project's fixtures do (a B source dvdd = min(vdd, 1.2 V), and each code pin at dvdd where its bit source is above zero), and set the code by `alter` on the bit sources rather than by a reset. Let ngspice try Newton, gmin stepping and source stepping in its own order, with Sparse, since source stepping failed with KLU on a `dc` sample at ff_cold that it reaches with Sparse. Newton still ends in NaN at the first iteration, so every point takes gmin stepping (about 4 s of one core at tt) or, at ss_cold, source stepping after both kinds of gmin stepping fail (about 25 s). In `.ci/run` of commit 37a1f1a, 7 of 150 `dc` samples, four at ss_cold and three at ff_cold, still fell back to the transient operating point (5 ns steps over 10 us) on 1 to 6 of their points.
+- Simulating the filter: PSP103 and r3_cmc run as OSDI models with no Newton limiting, so a node fed by a current with no starting value is thrown far outside the supplies at the first iteration. Give the reference pin iref and every node outside the array and the common-mode sense strings a nodeset at the corner and code, as the project's testbenches do (`benches/nodesets/`, fitted on the code bits by `tools/nodesets.py`), and set the code by parameter with a reset so that the nodesets follow it. Newton's method then converges in about 17 iterations. In `signoff sim` of `dc` with 30 samples at ss_cold and at ff_cold, every operating point converged so, with no transient fallback. Without them every point takes gmin stepping, and at ss_cold most fall back to ngspice's transient operating point, which is no evidence of the right point.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.
 - The input common mode is characterized from 0.975 V to 1.025 V. Outside that range the DC gain is not specified, and the model warns.

@@ -141,3 +141,15 @@ PSP103 and r3_cmc run as OSDI models with no Newton limiting, so from the fixtur
 - Code shifters that hold no state let Newton converge from nodesets of another code. A first one, an NMOS against a PMOS mirrored from the DAC's unit current, threw its inner node to 330 V at the first iteration with its bit low. One with an rhigh pull-up of about 1 Mohm to vdd converged, and with about 200 nodesets fitted over vdd at each corner Newton reached every point of `dc` at five corners with four samples in 42 to 87 iterations, about 1.8 s each at tt. It draws about 3.3 uA for each high bit at code 63 and moved the power at tt from 2.22 to 2.28 mW. It was not taken into the filter in time to be checked on every row.
 
 The filter still reaches its points by gmin stepping and, at ss_cold, by source stepping after both kinds of gmin stepping fail (about 25 s each). In `.ci/run` of commit 37a1f1a, 7 of the 150 `dc` samples (four at ss_cold, three at ff_cold) fell back to the transient operating point on 1 to 6 of their points, so row op_fallbacks is listed in `signoff/pending`.
+
+## The NaN at iref, and nodesets without the pins
+The NaN at the first Newton iteration comes from the reference pin. iref is fed by the testbench's 10 uA into the bias block's input diode, and no fixture gave it a starting value. From nodesets on every node inside the filter, written from the filter's own operating point at the same corner and code (tt, code 32), Newton still failed 300 of 300 iterations in a test deck. With the same nodesets and the testbench's pins (iref, the inputs and the outputs) added, it converged in 19 iterations. iref alone, with the fixture's sixteen nodesets, was not enough: Newton failed, and the transient fallback then took 35000 iterations. At ss_cold, code 32, Newton also failed with the nodesets of the OTAs, the DAC, the injector or the comparator left out, each block on its own, so the nodesets cover every block outside the array and the sense strings.
+
+## Nodesets that followed one code
+Nodesets taken at code 32 gave Newton's method no start at the search's other codes. In `signoff sim` of `dc` at ss_cold, Newton failed at four of the five codes, gmin and source stepping failed after it, and two points fell back to the transient operating point. The nodesets are now fitted on the code bits at each corner (a constant and one step for each bit, from operating points at codes 0, 1, 2, 4, 8, 16, 32 and 63), and the search sets the code by parameter and reset, so the nodesets follow it. The fit's largest error at code 27, which it was not fitted on, was 11 mV at tt and 2 to 51 mV at ss_hot, ff_cold and ff_hot, on the DAC's switch nodes. The up-shifters of the code no longer hold a state of their own (`shift_code`, an input transistor against a 1 Mohm pull-up), so each code has one operating point. With both, `signoff sim` of `dc` at ss_cold and ff_cold, 30 samples each, reached every operating point by Newton's method with no fallback, 28 s of one core for each sample against 100 to 400 s, and the worst DC gains were those of `.ci/run` of commit 37a1f1a (-0.158 dB at ss_cold, -0.179 dB at ff_cold).
+
+## Operating points at ss_cold for the nodesets
+At ss_cold every operating point of the `operating` testbench, which writes the points that the nodesets are fitted on, falls back to the transient operating point, and the injector's switch nodes, with every switch off, settle anywhere between runs (up to 1.1 V apart). `tools/nodesets.py` gives each node that the fit misses by more than 50 mV its median over the codes, 43 nodes at ss_cold and none at the other corners. The nodesets only set the starting point, and Newton's method then converges on the circuit's own operating point.
+
+## Each nodeset costs an iteration's time
+With 643 nodesets one Newton iteration takes about 70 ms against 5.7 ms without, because ngspice scans the matrix for every nodeset in each iteration that holds it. An operating point now takes 1.2 to 1.9 s of one core, 17 iterations, and a search pass about 5 s, of which 1.6 s is the reset.
