@@ -1,4 +1,4 @@
-orrery-tune operating point at code 32, written for the nodesets of the other testbenches
+orrery-tune operating point at one code, written for the corner nodesets
 .include fixture.spice
 .include ../spice/orrery_tune.spice
 vinp inps 0 dc 1.0

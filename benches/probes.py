@@ -145,6 +145,25 @@ def operating():
     return lines
 
 
+def corner(source, folder):
+    """The corner's nodesets with each broken net given to both of its sides."""
+    renamed = {f"xdut.xbias.{net}": [f"xdut.b{k}", f"xdut.b{k}_load"] for k, net in enumerate(SPLITS["bias"])}
+    for index, (outp, outn) in ((1, ("xdut.y1p", "xdut.y1n")), (2, ("outp", "outn"))):
+        renamed[f"xdut.xcore.xota{index}.cmfb"] = [f"xdut.xcore.cmfb{index}", f"xdut.xcore.cmfb{index}_load"]
+        renamed[outp] = [outp, f"xdut.xcore.o{index}p"]
+        renamed[outn] = [outn, f"xdut.xcore.o{index}n"]
+    lines = []
+    for line in pathlib.Path(source).read_text().splitlines():
+        match = re.match(r"\.nodeset v\(([^)]+)\)(.*)$", line)
+        if match and match[1] in renamed:
+            lines += [f".nodeset v({node}){match[2]}" for node in renamed[match[1]]]
+        else:
+            lines.append(line)
+    path = pathlib.Path(folder) / "corner_nodesets.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def raw_voltages(path):
     """Node voltages of an ASCII raw file with one point."""
     try:

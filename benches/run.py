@@ -83,6 +83,7 @@ def deck(bench, header, netlist, folder, found=None):
         "@nodesets": lambda: [f'.include "{probes.nodesets(folder)}"'],
         "@corner": lambda: [f'.include "{corner_nodesets()}"'],
         "@blocks": lambda: [f'.include "{block_nodesets(folder)}"'],
+        "@probed_corner": lambda: [f'.include "{probes.corner(corner_nodesets(), folder)}"'],
     }
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:

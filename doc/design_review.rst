@@ -282,11 +282,12 @@ circuit, and the run that covers it.
        reset.
      - CI over its limit
      - Newton, gmin stepping and source stepping in ngspice's order, with the
-       fallback counted in every testbench. The search simulates each code once
-       in four or five passes and sets the code by ``alter``. The stability
-       and model testbenches reuse operating points. Not fixed at its cause: Newton still ends in NaN
-       at the first iteration from the fixtures' nodesets, and both kinds of
-       gmin stepping fail at the cold corners on some samples, where source stepping
-       then takes about 25 s of one core for each point.
+       fallback counted in every testbench. The NaN at the first iteration came
+       from the reference pin iref, which no nodeset started. Every testbench
+       on the fixture now starts Newton from the corner's nodesets, fitted on
+       the code bits and followed by a reset at each code, and the code's
+       level shifters hold no state (``shift_code``). The search simulates
+       each code once in four or five passes. Every decision of the logic
+       takes one comparison, so the longest search takes nine.
      - row op_fallbacks (``dc``, 30 samples at five corners); the core-time
        table in ``doc/runs.md`` and the time that ``.ci/run`` prints

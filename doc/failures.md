@@ -138,7 +138,7 @@ PSP103 and r3_cmc run as OSDI models with no Newton limiting, so from the fixtur
 - Dynamic and true gmin stepping fail at ss_cold on some samples because the OTAs' common-mode reference comes from the input through the 0.93 Mohm sense strings, and the added gmin drags it down. With an ideal 1.0 V on the OTAs' reference, dynamic gmin stepping completed in 845 iterations. A DC sweep of that reference from 0 to 1 V was smooth, so the circuit has no fold there.
 - Source stepping fails at ss_cold on some samples. A sweep of all sources together showed steps in the bias block near vdd = 0.5 V.
 - The pedestal converter alone, with ideal inputs, fails Newton from zero in a limit cycle, with p_gate thrown above vdd while its input pair is saturated. A 3 Mohm resistor from p_gate to p_d1 let it converge in 97 iterations, and 10 and 30 Mohm did not; it was dropped because it lowers the loop gain.
-- Code shifters that hold no state let Newton converge from nodesets of another code. A first one, an NMOS against a PMOS mirrored from the DAC's unit current, threw its inner node to 330 V at the first iteration with its bit low. One with an rhigh pull-up of about 1 Mohm to vdd converged, and with about 200 nodesets fitted over vdd at each corner Newton reached every point of `dc` at five corners with four samples in 42 to 87 iterations, about 1.8 s each at tt. It draws about 3.3 uA for each high bit at code 63 and moved the power at tt from 2.22 to 2.28 mW. It was not taken into the filter in time to be checked on every row.
+- Code shifters that hold no state let Newton converge from nodesets of another code. A first one, an NMOS against a PMOS mirrored from the DAC's unit current, threw its inner node to 330 V at the first iteration with its bit low. One with an rhigh pull-up of about 1 Mohm to vdd converged, and with about 200 nodesets fitted over vdd at each corner Newton reached every point of `dc` at five corners with four samples in 42 to 87 iterations, about 1.8 s each at tt. It draws about 3.3 uA for each high bit at code 63 and moved the power at tt from 2.22 to 2.28 mW. It was not taken into the filter then, and the entries below take it in.
 
 The filter still reaches its points by gmin stepping and, at ss_cold, by source stepping after both kinds of gmin stepping fail (about 25 s each). In `.ci/run` of commit 37a1f1a, 7 of the 150 `dc` samples (four at ss_cold, three at ff_cold) fell back to the transient operating point on 1 to 6 of their points, so row op_fallbacks is listed in `signoff/pending`.
 
