@@ -46,47 +46,20 @@ aout [o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_tone_en o_tone_hp o_tone_hn o_tone_l o_cmp
 .model fromlogic dac_bridge out_low=0 out_high={dvdd} t_rise=5n t_fall=5n
 cdone l_done 0 5f
 
-* Once the search is done, alter hands the pins to a static code with the tones
-* and comparator off, so the nearest-code search and the picked code's corner
-* run on the same mismatch draw.
+* logic outputs into the filter's pins through 1 kohm
 rc0 l_c0 c0 1k
-rsc0 s_c0 c0 1e12
-bsc0 s_c0 0 v=v(dvdd)*(v(bit0) > 0)
-vbit0 bit0 0 dc 0
 rc1 l_c1 c1 1k
-rsc1 s_c1 c1 1e12
-bsc1 s_c1 0 v=v(dvdd)*(v(bit1) > 0)
-vbit1 bit1 0 dc 0
 rc2 l_c2 c2 1k
-rsc2 s_c2 c2 1e12
-bsc2 s_c2 0 v=v(dvdd)*(v(bit2) > 0)
-vbit2 bit2 0 dc 0
 rc3 l_c3 c3 1k
-rsc3 s_c3 c3 1e12
-bsc3 s_c3 0 v=v(dvdd)*(v(bit3) > 0)
-vbit3 bit3 0 dc 0
 rc4 l_c4 c4 1k
-rsc4 s_c4 c4 1e12
-bsc4 s_c4 0 v=v(dvdd)*(v(bit4) > 0)
-vbit4 bit4 0 dc 0
 rc5 l_c5 c5 1k
-rsc5 s_c5 c5 1e12
-bsc5 s_c5 0 v=v(dvdd)*(v(bit5) > 0)
-vbit5 bit5 0 dc 0
 rtone_en l_tone_en tone_en 1k
-rstone_en tone_en 0 1e12
 rtone_hp l_tone_hp tone_hp 1k
-rstone_hp tone_hp 0 1e12
 rtone_hn l_tone_hn tone_hn 1k
-rstone_hn tone_hn 0 1e12
 rtone_l l_tone_l tone_l 1k
-rstone_l tone_l 0 1e12
 rcmp_en l_cmp_en cmp_en 1k
-rscmp_en cmp_en 0 1e12
 rcmp_s l_cmp_s cmp_s 1k
-rscmp_s cmp_s 0 1e12
 rcmp_d l_cmp_d cmp_d 1k
-rscmp_d cmp_d 0 1e12
 
 xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 + tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d cmp_out orrery_tune
@@ -96,8 +69,7 @@ xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 .nodeset v(xdut.ib1)={vdd-1.1} v(xdut.ib2)={vdd-1.1}
 .nodeset v(xdut.m0)=2.2 v(xdut.m1)=2.2 v(xdut.m2)=2.2 v(xdut.m3)=2.2
 
-* the corner's nodesets at the code that the logic starts from; the search after
-* the transient keeps them, since a reset would restart the logic
+* the corner's nodesets, at code 32
 .param code=32
 @corner
 
@@ -139,33 +111,8 @@ set lowpass_v = "$&lowpass_v"
 set bandpass_v = "$&bandpass_v"
 echo "search: logic done at $search_us us on code $picked"
 
-* the transistors' nearest code, then the picked code's corner, with the pins
-* handed from the logic to static sources
-foreach pin c0 c1 c2 c3 c4 c5 tone_en tone_hp tone_hn tone_l cmp_en cmp_s cmp_d
-  alter r$pin = 1e12
-  alter rs$pin = 1k
-end
-set past_range = 1
-@search
-let bits = $picked
-foreach bit 0 1 2 3 4 5
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit$bit dc = $&level
-  let bits = floor(bits / 2)
-end
-ac dec 100 10k 3meg
-let response = db(v(outp) - v(outn))
-meas ac passband find response at=10e3
-let edge = passband - 3.0103
-meas ac picked_hz when response = $&edge
-let error_pct = 100 * abs(picked_hz - 300e3) / 300e3
-let code_delta = $picked - $nearest
 echo "figure search_us = $search_us"
 echo "figure code = $picked"
-echo "figure nearest_code = $nearest"
-echo "figure code_delta = $&code_delta"
-echo "figure corner_hz = $&picked_hz"
-echo "figure error_pct = $&error_pct"
 echo "figure lowpass_v = $lowpass_v"
 echo "figure bandpass_v = $bandpass_v"
 .endc

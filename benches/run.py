@@ -251,8 +251,10 @@ POST = {"thd": post_thd, "compare": post_compare, "function": post_function, "mo
         "autotune": post_autotune}
 # a further deck that runs in its own process with the first one's figures; the
 # plain copy has no mismatch draw to keep, and together the two copies made
-# every operating point take ngspice's slowest fallback
-AFTER = {"compare": "compare_plain"}
+# every operating point take ngspice's slowest fallback. The nearest code after
+# the start-up search needs a reset at each code, which would load Icarus again,
+# and a second process with the same seed holds the same mismatch draw.
+AFTER = {"compare": "compare_plain", "autotune": "autotune_nearest"}
 
 
 def main():

@@ -160,15 +160,15 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
 | model | `benches/model.spice`, `benches/model_compare.spice` | the real-number model's parameters from block runs, and its corner frequency against the transistors' at 19 codes |
 | startup_undriven | `benches/startup_undriven.spice` | the highest input or output pin while the inputs are held only by 1 Tohm, and settling after a driver connects at 40 us |
-| autotune | `benches/autotune.spice` with `benches/autotune_cosim.sv` | the start-up search with the logic co-simulated in Icarus through d_cosim: time to done, the picked code and its -3 dB error, the code less the nearest code, the largest swings during the search, and the skew of the shifted tone and sampling edges |
+| autotune | `benches/autotune.spice` with `benches/autotune_cosim.sv`, then `benches/autotune_nearest.spice` | the start-up search with the logic co-simulated in Icarus through d_cosim: time to done, the picked code and its -3 dB error, the code less the nearest code, the largest swings during the search, and the skew of the shifted tone and sampling edges |
 | decision | `benches/decision.spice` | one comparison of the search driven with the logic's sequence, eight codes either side of the nearest code, and how many decisions are right |
 | logic | `benches/logic.py` with `rtl/autotune_tb.sv` and `rtl/autotune_reset_tb.sv` | failed checks of the logic's testbench around the real-number model, and unknown outputs in the reset test |
 | flow | `flow/run.sh` | setup and hold slack of the routed logic at the slow and fast Liberty corners with a 5% derate, and the violations left |
 | shift, inject, compar | `benches/shift.spice`, `benches/inject.spice`, `benches/compar.spice` | the search's analog blocks alone: shifter delays and skew, the code shifter's delay and current, tone currents and their ratio, the comparator's residual offset and delay |
 
-The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the bench hands the pins to static sources with `alter`, since d_cosim cannot load Icarus twice in one process, and runs the nearest-code search and the picked code's AC run on the same mismatch draw. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
+The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the transient stops at the picked code. A second process (`benches/autotune_nearest.spice`) runs the nearest-code search and the picked code's AC run on the fixture, because the search's reset at each code would load Icarus again, which d_cosim cannot do in one process. Both processes take the same seed, and so the same mismatch draw: at ss_cold, sample 3, code 32, the two netlists gave output offsets of 2.002852 and 2.002853 mV, against several millivolts between samples. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
 
-Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. In the testbenches built on `benches/fixture.spice`, and in `decision`, the code is a parameter set by `alterparam` and a reset, so that the corner's nodesets follow it. `autotune` sets six bit sources by `alter`, because a reset would restart the logic. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
+Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. In the testbenches built on `benches/fixture.spice`, and in `decision`, the code is a parameter set by `alterparam` and a reset, so that the corner's nodesets follow it. `autotune` leaves the search to its second process. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 
 Every operating point is found by Newton's method, then dynamic and true gmin stepping, then source stepping (ngspice's own order). Where all of them fail, ngspice falls back to a transient operating point with 5 ns steps over 10 us, which is no evidence of the right point. `benches/run.py` prints each command testbench's number of such fallbacks as the figure `fallbacks`, and row op_fallbacks holds it at 0 for `dc` at every corner and mismatch sample. Newton's method converges directly from the corner's nodesets (`benches/nodesets/CORNER.spice`, pasted where a deck reads `@corner`), one for each node outside the array and the common-mode sense strings, the pins iref, inp, inn, outp and outn included. Each is fitted as a constant plus one step for each code bit, from the operating points at codes 0, 1, 2, 4, 8, 16, 32 and 63 that `tools/nodesets.py` runs through the `operating` testbench, and the files are generated by that script. The code's level shifters (`shift_code`) hold no state, so each code has one operating point. The `model` bench's first deck takes the same nodesets on its bias block, DAC and shifters (`@blocks`). The fixtures give the logic's supply as a B source, min(vdd, dvdd), and each code pin as that supply where its bit source is above zero, so source stepping scales neither.
 

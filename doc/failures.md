@@ -153,3 +153,9 @@ At ss_cold every operating point of the `operating` testbench, which writes the 
 
 ## Each nodeset costs an iteration's time
 With 643 nodesets one Newton iteration takes about 70 ms against 5.7 ms without, because ngspice scans the matrix for every nodeset in each iteration that holds it. An operating point now takes 1.2 to 1.9 s of one core, 17 iterations, and a search pass about 5 s, of which 1.6 s is the reset.
+
+## The nearest code after the start-up search
+With the nearest-code search in the start-up search's own process after the transient, the code set by `alter` and the nodesets held at code 32, since a reset would load Icarus again, three of its operating points at ss_cold fell back to the transient one (`signoff sim` of `autotune` at five corners), and that run took 1092 s, 247 s of them after the transient. The search now runs in a second process on the fixture with the same seed, where the reset at each code lets the nodesets follow it.
+
+## KLU in the transients
+KLU took 145 s against Sparse's 184 s for the first 20 us of the `autotune` transient at tt, with the same 5374 timepoints and 17150 iterations. The testbenches whose time goes into transients (`autotune`, `decision`, `thd`, `compare`, `function`) now set KLU in their own decks. Their operating points start from the corner's nodesets, so the source stepping that failed with KLU on a `dc` sample at ff_cold is not reached. The other testbenches keep Sparse.
