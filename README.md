@@ -28,7 +28,7 @@ The start-up search tunes each die itself. The logic `autotune` injects two tone
 
 ## Results
 
-The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-26 on a clean clone of commit 37a1f1a with an empty HOME. `signoff/orrery_tune.toml` ended SIGNOFF OPEN, with every row met except op_fallbacks, which is listed in `signoff/pending`. The machine also ran one or two hand simulations of another copy of the design during that run. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. Against the run of commit 17f8225 the figures agree within a few units of their last printed digit, except autotune_error at ss_hot, which reads 2.27% against 0.872% because the search ended two codes above the nearest there (code 53 against 51); the search's one-code lean is a known fault of its threshold.
+The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-27 on a clean clone of commit c10219f with an empty HOME, which ended SIGNOFF PASS for both configurations. A sampled row shows the worst of its mismatch samples, or the sigma where the row asks for it. Against the run of commit 37a1f1a the figures agree within a few units of their last printed digit, with these exceptions. op_fallbacks is now 0 in every sample. The power is 2.28 mW against 2.22 mW, because each high code bit's shifter draws about 3 uA. The search takes 93 to 120 us against 133 to 160 us, with one comparison for each decision, and at ss_cold its picked code's error reads 1.66% against 1.69%, where the earlier figure came from a transient operating point.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -36,10 +36,10 @@ The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-26 
 | thd_gain | >= 10 dB | 23.9 |  |  |  |  | schematic | met |
 | tune_error | <= 3.5 % | 1.02 | 0.93 | 0.554 | 1.77 | 0.414 | schematic | met |
 | tune_step | <= 7 % | 2.7 | 2.66 | 1.45 | 4.11 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.65 | 2.64 | 1.42 | 4 | 2.36 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
 | offset | <= 3 mV | 2.14 |  |  |  |  | schematic | met |
 | dc_gain | -0.3 to 0.3 dB | -0.152 | -0.158 | -0.138 | -0.179 | -0.176 | schematic | met |
-| power | <= 3 mW | 2.22 |  |  |  |  | schematic | met |
+| power | <= 3 mW | 2.28 |  |  |  |  | schematic | met |
 | thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
 | noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
 | function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
@@ -47,24 +47,24 @@ The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-26 
 | stability_dm | >= 50 deg | 73.3 | 74.9 | 70.3 | 74.4 | 69.5 | schematic | met |
 | stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
 | startup | <= 50 us | 0.933 | 2.76 | 0.581 | 2.57 | 1.19 | schematic | met |
-| model | <= 2 % | 0.599 | 0.615 | 0.701 | 0.69 | 0.691 | model | met |
+| model | <= 2 % | 0.599 | 0.585 | 0.701 | 0.689 | 0.692 | model | met |
 | logic_bench | <= 0 checks | 0 |  |  |  |  | configured | met |
 | logic_reset | <= 0 outputs | 0 |  |  |  |  | configured | met |
 | logic_setup | >= 0 ns | 165 |  |  |  |  | configured | met |
-| logic_hold | >= 0 ns | 0.117 |  |  |  |  | configured | met |
+| logic_hold | >= 0 ns | 0.115 |  |  |  |  | configured | met |
 | logic_route | <= 0 violations | 0 |  |  |  |  | configured | met |
+| autotune_error | <= 3.5 % | 1.6 | 1.66 | 2.27 | 2.26 | 2.78 | schematic | met |
+| autotune_time | <= 250 us | 106 | 106 | 120 | 92.9 | 106 | schematic | met |
 | stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
 | bias_saturation | >= 50 mV | 213 | 94.6 | 217 | 234 | 313 | schematic | met |
-| op_fallbacks | <= 0 operating points | 0 | 5 | 0 | 6 | 0 | schematic | not met |
+| op_fallbacks | <= 0 operating points | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | thd_mismatch | <= -55 dB |  |  |  | -58.7 |  | schematic | met |
 | dc_gain_range | -0.3 to 0.3 dB | -0.152 | -0.159 | -0.138 | -0.179 | -0.177 | schematic | met |
 | startup_undriven | <= 50 us | 2.14 | 1.37 | 1.31 | 2.86 | 2.54 | schematic | met |
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
-| autotune_error | <= 3.5 % | 1.6 | 1.69 | 2.27 | 2.26 | 2.78 | schematic | met |
-| autotune_time | <= 250 us | 146 | 146 | 160 | 133 | 146 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
-All four planted faults failed their rows in the same run: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -80.2 dB so no rejection was printed, dac_bit2_gate moved fc_error_pct to 3.72% to 17.8%, and logic_early_polarity failed logic_bench. The whole `.ci/run` took 5741 s, against the aim of 30 minutes (see the core-time table in `doc/runs.md`).
+All four planted faults failed their rows in the same run: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -100.6 dB so no rejection was printed, dac_bit2_gate moved fc_error_pct to 3.72% to 17.8%, and logic_early_polarity failed 86 checks of logic_bench. The whole `.ci/run` took 2869 s, against the aim of 30 minutes (see the core-time table in `doc/runs.md`).
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
 

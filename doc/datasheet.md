@@ -99,36 +99,36 @@ The injector (`inject`) takes the 10 uA of `itone` into a 13-unit PMOS diode, so
 
 The comparator (`compar`) samples outp and outn on two 0.4 pF cap_cmim capacitors through transmission gates that stay closed while `cmp_en` is high. While `cmp_s` is high its first stage's inputs are shorted and both preamplifier stages store their offsets on coupling capacitors. The falling edge of `cmp_s` takes the first sample, and from then on two resistor-loaded stages (gain about 114) amplify only the change of outp - outn, which a latch decides after `cmp_d` rises. Its residual offset is -0.011 mV at tt, with a sigma of 0.055 mV over 10 fixed-seed samples, and it decides 0.5 mV beyond its threshold within 6.5 to 8.2 ns at every corner (`compar` testbench, schematic). It draws about 125 uA while `cmp_en` is high and nothing otherwise, and loads each output by at most 0.45 pF when on and about 6 fF when off.
 
-Every tone and comparator control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. Each code bit has a shifter without a latch (`shift_code`): an input transistor against a 1 Mohm rhigh pull-up, and an inverter. It draws 2.2 to 4.4 uA from vdd while its bit is high and switches within 29 ns (`shift` testbench with `signoff sim` at the five corners, schematic), far inside the 6.4 us from a code change to the next sample, and it holds no state, so each code has one operating point. The shifters' delays are 1.6 to 3.3 ns and the skew among the tone and sampling edges is at most 0.46 ns (`autotune` testbench in `.ci/run` of commit 17f8225, schematic, array extracted).
+Every tone and comparator control reaches the vdd domain through a level shifter (a cross-coupled latch with a dvdd input inverter, no static current, whose loads are 2:1 so that it rests with its output low when its input is not driven) and the decision comes back through an inverter pair on dvdd. Each code bit has a shifter without a latch (`shift_code`): an input transistor against a 1 Mohm rhigh pull-up, and an inverter. It draws 2.2 to 4.4 uA from vdd while its bit is high and switches within 29 ns (`shift` testbench with `signoff sim` at the five corners, schematic), far inside the 6.4 us from a code change to the next sample, and it holds no state, so each code has one operating point. The shifters' delays are 1.6 to 3.3 ns and the skew among the tone and sampling edges is at most 0.46 ns (`autotune` testbench in `.ci/run` of commit c10219f, schematic, array extracted).
 
-The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes in `.ci/run` of commit 17f8225 on a clean clone (schematic, array extracted).
+The search's accuracy is set by the code step, since it ends on the nearer of two codes: half a step is 0.7% (ss_hot) to 2.1% (ff_cold) in the nominal circuit and up to 2.65% under mismatch at ff_cold. The decision itself adds a small error. The whole circuit on transistors, with the logic co-simulated, picked these codes in `.ci/run` of commit c10219f on a clean clone (schematic, array extracted).
 
 | corner | picked code | nearest code | corner at the picked code (kHz) | error (%) | time to done (us) | low-pass swing (V) | band-pass swing (V) | skew (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26 | 25 | 304.9 | 1.63 | 146.2 | 0.99 | 1.36 | 0.06 |
-| ss_cold | 28 | 27 | 305.1 | 1.69 | 146.2 | 0.92 | 1.25 | 0.46 |
-| ss_hot | 52 | 51 | 302.6 | 0.87 | 159.5 | 0.91 | 1.28 | 0.25 |
-| ff_cold | 13 | 14 | 293.4 | 2.20 | 132.9 | 1.08 | 1.39 | 0.13 |
-| ff_hot | 28 | 27 | 308.4 | 2.82 | 146.2 | 1.11 | 1.54 | 0.26 |
+| tt | 26 | 25 | 304.8 | 1.60 | 106.2 | 0.99 | 1.36 | 0.06 |
+| ss_cold | 28 | 27 | 305.0 | 1.66 | 106.2 | 0.92 | 1.25 | 0.46 |
+| ss_hot | 53 | 51 | 306.8 | 2.27 | 119.5 | 0.91 | 1.28 | 0.25 |
+| ff_cold | 13 | 14 | 293.2 | 2.26 | 92.9 | 1.08 | 1.39 | 0.13 |
+| ff_hot | 28 | 27 | 308.3 | 2.78 | 106.2 | 1.11 | 1.55 | 0.25 |
 
-Every corner ended within 3.5%, on the nearest code or its neighbour. Four of five ended one code above the nearest, and ff_hot on a code 2.82% high where the nearest is 0.41% off, so the decision leans towards reading the corner low by up to about 1.5% there. The model testbench of the logic ends on the nearest code or within 0.21 points of its error, so the lean comes from the circuit, most likely the OTAs' extra phase lag at 300 kHz, which moves the output's peak past the sampling edge. It has not been traced.
+Every corner ended within 3.5%. Three of five ended one code above the nearest, ss_hot two codes above it (2.27% where the nearest is 0.55% off) and ff_cold one below, and ff_hot on a code 2.78% high where the nearest is 0.41% off, so the decision leans towards reading the corner low by up to about 1.5%. The model testbench of the logic ends on the nearest code or within 0.21 points of its error, so the lean comes from the circuit, most likely the OTAs' extra phase lag at 300 kHz, which moves the output's peak past the sampling edge. It has not been traced.
 
 The inputs must be driven and quiet during the search. An input change between the two samples of one comparison, 5 us apart, adds directly to the difference that is decided, and 1 mV moves the decision by about 0.2% of frequency, so the input may drift by no more than a few hundred microvolts in 5 us. The outputs carry the tones during the search, up to 1.11 V peak differential on the low-pass output and 1.54 V on the band-pass node at the lowest code the search visits, which is beyond the characterised 1.0 Vppd. With the inputs undriven, each input rests near 0.3 vdd through about 100 kohm (1.04 to 1.30 V over the corners and codes run), every pin stays within 1.5 V (row undriven_level), and the filter settles within a few microseconds once a driver connects (row startup_undriven). The search is specified for driven inputs only.
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-26 on a clean clone of commit 17f8225 with an empty HOME (schematic, array extracted), which ended SIGNOFF PASS for both configurations and took 4969 s (a partial `make autotune-mismatch` shared the machine for its last 15 minutes). Row model compares the model with the transistors in the same run and is tagged model; the logic's rows are tagged configured.
+The table gives every row of the specification and the project's own rows, with the worst figure at each corner. A sampled row shows its worst mismatch sample, or the sigma where the row asks for it. Every row is from `.ci/run` of 2026-12-27 on a clean clone of commit c10219f with an empty HOME (schematic, array extracted), which ended SIGNOFF PASS for both configurations and took 2869 s. Row model compares the model with the transistors in the same run and is tagged model; the logic's rows are tagged configured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | thd | <= -55 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met |
 | thd_gain | >= 10 dB | 23.9 |  |  |  |  | schematic | met |
 | tune_error | <= 3.5 % | 1.02 | 0.93 | 0.554 | 1.77 | 0.414 | schematic | met |
-| tune_step | <= 7 % | 2.7 | 2.64 | 1.45 | 4.11 | 2.4 | schematic | met |
-| tune_monotonic | >= 0 % | 2.65 | 2.64 | 1.42 | 4 | 2.36 | schematic | met |
+| tune_step | <= 7 % | 2.7 | 2.66 | 1.45 | 4.11 | 2.4 | schematic | met |
+| tune_monotonic | >= 0 % | 2.65 | 2.62 | 1.42 | 4 | 2.36 | schematic | met |
 | offset | <= 3 mV | 2.14 |  |  |  |  | schematic | met |
 | dc_gain | -0.3 to 0.3 dB | -0.152 | -0.158 | -0.138 | -0.179 | -0.176 | schematic | met |
-| power | <= 3 mW | 2.22 |  |  |  |  | schematic | met |
+| power | <= 3 mW | 2.28 |  |  |  |  | schematic | met |
 | thd_stretch | <= -65 dB | -75.5 | -76.8 | -72.4 | -68.2 | -71.9 | schematic | met (stretch) |
 | noise | <= 60 uVrms | 48.8 | 41.3 | 58.3 | 42.4 | 59.3 | schematic | met (stretch) |
 | function_tt | >= 35 dB | 40.1 |  |  |  |  | schematic | met |
@@ -136,20 +136,21 @@ The table gives every row of the specification and the project's own rows, with 
 | stability_dm | >= 50 deg | 73.3 | 74.9 | 70.3 | 74.4 | 69.5 | schematic | met |
 | stability_cm | >= 50 deg | 70.5 | 71 | 55.4 | 80.2 | 63.9 | schematic | met |
 | startup | <= 50 us | 0.933 | 2.76 | 0.581 | 2.57 | 1.19 | schematic | met |
-| model | <= 2 % | 0.564 | 0.557 | 0.682 | 0.651 | 0.661 | model | met |
+| model | <= 2 % | 0.599 | 0.585 | 0.701 | 0.689 | 0.692 | model | met |
 | logic_bench | <= 0 checks | 0 |  |  |  |  | configured | met |
 | logic_reset | <= 0 outputs | 0 |  |  |  |  | configured | met |
 | logic_setup | >= 0 ns | 165 |  |  |  |  | configured | met |
-| logic_hold | >= 0 ns | 0.117 |  |  |  |  | configured | met |
+| logic_hold | >= 0 ns | 0.115 |  |  |  |  | configured | met |
 | logic_route | <= 0 violations | 0 |  |  |  |  | configured | met |
+| autotune_error | <= 3.5 % | 1.6 | 1.66 | 2.27 | 2.26 | 2.78 | schematic | met |
+| autotune_time | <= 250 us | 106 | 106 | 120 | 92.9 | 106 | schematic | met |
 | stability_bias | >= 50 deg | 80.6 | 81.5 | 83 | 77.5 | 80.1 | schematic | met |
 | bias_saturation | >= 50 mV | 213 | 94.6 | 217 | 234 | 313 | schematic | met |
+| op_fallbacks | <= 0 operating points | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | thd_mismatch | <= -55 dB |  |  |  | -58.7 |  | schematic | met |
 | dc_gain_range | -0.3 to 0.3 dB | -0.152 | -0.159 | -0.138 | -0.179 | -0.177 | schematic | met |
 | startup_undriven | <= 50 us | 2.14 | 1.37 | 1.31 | 2.86 | 2.54 | schematic | met |
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
-| autotune_error | <= 3.5 % | 1.63 | 1.69 | 0.872 | 2.2 | 2.82 | schematic | met |
-| autotune_time | <= 250 us | 146 | 146 | 160 | 133 | 146 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
 | row | conditions |
@@ -169,6 +170,7 @@ The table gives every row of the specification and the project's own rows, with 
 | bias_saturation | least V_ds less V_dsat of the bias block's amplifiers and converters |
 | thd_mismatch | THD of ten mismatch samples at ff_cold, each at its own nearest code |
 | dc_gain_range | DC gain with the input common mode at 0.975 V and 1.025 V |
+| op_fallbacks | operating points of the dc testbench reached only through ngspice's transient fallback, every mismatch sample |
 
 The drawn array's own configuration passed DRC and LVS in the same CI run, and its row cell_ratio (conductance ratio of each input cell to its feedback cell, 30 samples at each corner, extracted) was within -0.124 to +0.144 dB against +-0.3 dB. The lowest pole of the four gate nodes on the extracted array was 307 kHz (ff_cold) to 1695 kHz (ss_hot) over those samples, 484 kHz at tt.
 
@@ -194,7 +196,7 @@ At the crossings that the ranges allow beyond the five corners (fast and hot at 
 
 | figure | value | condition | run |
 |---|---|---|---|
-| supply power | 2.22 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of 17f8225, schematic |
+| supply power | 2.28 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of c10219f, schematic |
 | output noise, 1 Hz to 300 kHz | 48.8 uVrms | tt, nearest code | same |
 | output noise, worst corner | 59.3 uVrms | ff_hot, code 27 | same |
 | resistor array | 213.3 um by 112.5 um, 24016 um^2 | drawn with dummies and tie ring | same, extracted |

@@ -110,37 +110,37 @@ Before this part, the search's accuracy under mismatch was known only from the m
 
 ## Core time of the sign-off
 
-`.ci/run` of commit 37a1f1a on a clean clone with an empty HOME, on 2026-12-26 from 21:46, took 5741 s and exited 0, on the 8-core machine that also ran one or two hand simulations of another copy of the design at the same time. `signoff run signoff/orrery_tune.toml` ended SIGNOFF OPEN, with only row op_fallbacks unmet and listed in `signoff/pending`, and `signoff/rarray.toml` ran beside it. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The machine held more processes than cores for most of the run, so these spans overstate the core time a little.
+`.ci/run` of commit c10219f on a clean clone with an empty HOME, on 2026-12-27 from 03:56, took 2869 s and exited 0, with nothing else running on the 8-core machine. Both configurations ended SIGNOFF PASS. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The array's configuration ran beside the filter's for its first ten minutes, so the machine held about twice as many processes as cores then, and those spans overstate the core time.
 
 | testbench | runs | core-s | longest (s) |
 |---|---|---|---|
-| spec/dc | 150 | 10034 | 411 |
-| spec/autotune | 5 | 6769 | 1504 |
-| spec/thd | 15 | 5076 | 750 |
-| spec/model | 5 | 2067 | 1186 |
-| spec/dc_range | 25 | 1639 | 264 |
-| faults/dac_bit2_gate/run/spec/model | 5 | 1493 (ss_cold still running when read) | 633 |
-| faults/comparator_swap/run/spec/decision | 5 | 1325 | 515 |
-| spec/decision | 5 | 1215 | 466 |
-| spec/function | 5 | 1210 | 509 |
-| spec/tune | 5 | 680 | 395 |
-| spec/stability | 5 | 675 | 254 |
-| spec/startup_undriven | 5 | 594 | 131 |
-| spec/compare | 1 | 448 | 448 |
-| spec/startup | 5 | 367 | 88 |
-| spec/noise | 5 | 355 | 217 |
-| faults/dead_pedestal/run/spec/function | 1 | 261 | 261 |
-| spec/flow | 1 | 185 | 185 |
-| faults/logic_early_polarity/run/spec/logic | 1 | 61 | 61 |
-| spec/logic | 1 | 18 | 18 |
-| spec/power | 1 | 12 | 12 |
-| all | 251 | 34484 | |
+| spec/autotune | 5 | 4181 | 868 |
+| spec/dc | 150 | 3887 | 75 |
+| spec/thd | 15 | 3078 | 303 |
+| faults/dac_bit2_gate/run/spec/model | 5 | 1147 | 442 |
+| spec/model | 5 | 702 | 149 |
+| spec/decision | 5 | 688 | 154 |
+| spec/dc_range | 25 | 675 | 32 |
+| faults/comparator_swap/run/spec/decision | 5 | 670 | 145 |
+| spec/function | 5 | 667 | 143 |
+| spec/startup_undriven | 5 | 575 | 128 |
+| spec/stability | 5 | 518 | 113 |
+| spec/startup | 5 | 499 | 110 |
+| spec/compare | 1 | 404 | 404 |
+| spec/tune | 5 | 396 | 88 |
+| spec/flow | 1 | 126 | 126 |
+| spec/noise | 5 | 125 | 29 |
+| faults/dead_pedestal/run/spec/function | 1 | 115 | 115 |
+| faults/logic_early_polarity/run/spec/logic | 1 | 53 | 53 |
+| spec/logic | 1 | 14 | 14 |
+| spec/power | 1 | 11 | 11 |
+| all | 251 | 18531 | |
 
 The array's configuration, beside it:
 
 | testbench | runs | core-s | longest (s) |
 |---|---|---|---|
-| spec/ratio | 150 | 1683 | 21 |
-| all | 150 | 1683 | |
+| spec/ratio | 150 | 1839 | 23 |
+| all | 150 | 1839 | |
 
-The same table for `.ci/run` of commit 50a2abd (7437 s) gave 18398 core-s for `dc`, 7751 for `autotune`, 4703 for `thd`, 2376 for `stability`, 2019 and 1800 for `model` and its fault, and about 47800 in all. `dc` now costs about half as much, because each sample's search takes four or five AC runs and sets its code by `alter`, but its samples at the cold corners still cost 100 to 400 s each where both kinds of gmin stepping fail before source stepping. `stability` costs about a quarter of what it did. `model` costs the same, because its ss_cold run fell back to the transient operating point on 9 points (1186 s). The whole-circuit search is one transient of 15 to 25 minutes for each corner, and its five runs start only once the locked rows' runs have been handed out, because signoff starts the runs in the order of the rows, so they set the end of the run. In all the sign-off took about 34500 core-s (575 core-minutes) against the budget of about 200.
+In all the sign-off took about 18500 core-s (309 core-minutes) against the budget of about 200, down from 34500 in the run of commit 37a1f1a and about 47800 in that of 50a2abd. No operating point of the spec check's testbenches fell back to the transient one. `dc` costs 26 s for each sample against 67 s, because Newton's method converges from the corner's nodesets at every code where gmin and source stepping used to run first. The whole-circuit search is still the longest run, 800 to 870 s for each corner, all of it in the transient of nine comparisons or fewer, and its runs start about 20 minutes into the sign-off, once the locked rows' runs have been handed out. The spec check took 2142 s and the faults 626 s after it. The planted fault dac_bit2_gate costs more than the model row itself (442 s at ss_cold), because its miswired DAC leaves the corner's nodesets off at some codes: gmin stepping ran on 10 to 16 of its points at each corner, and 2 points at ss_cold fell back to the transient operating point in that deliberately broken copy.
