@@ -73,10 +73,10 @@ xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 .param code=32
 @corner
 
-
 * KLU took a fifth less time than Sparse on this transient, with the same
 * timepoints, and every operating point here starts from the corner's nodesets
 .option klu
+
 .control
 save outp outn xdut.y1p xdut.y1n l_done l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 vdd dvdd
 + l_tone_hp l_tone_hn l_tone_l l_cmp_s l_cmp_d xdut.thp xdut.thn xdut.tl xdut.cs xdut.cd

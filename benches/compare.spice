@@ -5,10 +5,11 @@ orrery-tune distortion for the comparison with the plain-cell copy
 vinp inps 0 dc 1.0 ac 0.5 sin(1.0 0.25 20k)
 vinn inns 0 dc 1.0 ac -0.5 sin(1.0 -0.25 20k)
 
-
-* KLU took a fifth less time than Sparse on this transient, with the same
-* timepoints, and every operating point here starts from the corner's nodesets
+* KLU took a fifth less time than Sparse on the start-up search's transient with
+* the same timepoints, and gave this bench's figures unchanged at tt; every
+* operating point here starts from the corner's nodesets
 .option klu
+
 .control
 save outp outn
 set code_by_reset

@@ -64,10 +64,11 @@ xdut vdd dvdd 0 inp inn outp outn iref c0 c1 c2 c3 c4 c5
 .nodeset v(xdut.m0)=2.2 v(xdut.m1)=2.2 v(xdut.m2)=2.2 v(xdut.m3)=2.2
 @corner
 
-
-* KLU took a fifth less time than Sparse on this transient, with the same
-* timepoints, and every operating point here starts from the corner's nodesets
+* KLU took a fifth less time than Sparse on the start-up search's transient with
+* the same timepoints, and gave this bench's figures unchanged at tt; every
+* operating point here starts from the corner's nodesets
 .option klu
+
 .control
 set code_by_reset
 @search

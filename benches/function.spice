@@ -9,10 +9,11 @@ vinp2 tonep 0 dc 1.0 sin(1.0 0.0625 3meg)
 vinn inns tonen dc 0 ac -0.5 sin(0 -0.0625 100k)
 vinn2 tonen 0 dc 1.0 sin(1.0 -0.0625 3meg)
 
-
-* KLU took a fifth less time than Sparse on this transient, with the same
-* timepoints, and every operating point here starts from the corner's nodesets
+* KLU took a fifth less time than Sparse on the start-up search's transient with
+* the same timepoints, and gave this bench's figures unchanged at tt; every
+* operating point here starts from the corner's nodesets
 .option klu
+
 .control
 save outp outn inp inn
 set past_range

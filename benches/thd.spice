@@ -10,10 +10,11 @@ vfloor floorin 0 dc 1.0 sin(1.0 0.5 20k)
 xrfloor floorin floorout 0 rppd w=2u l=384u b=0
 xcfloor floorout 0 cap_cmim w=40.82u l=40.82u
 
-
-* KLU took a fifth less time than Sparse on this transient, with the same
-* timepoints, and every operating point here starts from the corner's nodesets
+* KLU took a fifth less time than Sparse on the start-up search's transient with
+* the same timepoints, and gave this bench's figures unchanged at tt; every
+* operating point here starts from the corner's nodesets
 .option klu
+
 .control
 save outp outn floorout xdut.x1p xdut.x1n
 set code_by_reset

@@ -28,14 +28,14 @@ N -20 400 -120 400 {}
 N -120 400 -120 300 {}
 N -120 300 -300 300 {}
 T {about 1 Mohm in ten 34 um legs,
-3.3 uA while the bit is high; no
-latch, so every code has one
-operating point and the node
-starts from a resistor, not a
-current} 60 60 0 0 0.22 0.22 {}
-T {pulls a to tens of mV
-at ss_cold from the
-logic's 1.08 V} 60 440 0 0 0.22 0.22 {}
+2.2 to 4.4 uA over the corners
+while the bit is high; no latch,
+so every code has one operating
+point and the node starts from
+a resistor, not a current} 60 60 0 0 0.22 0.22 {}
+T {holds a at 5 to 46 mV
+(ss_hot the most) from the
+logic's 1.08 to 1.32 V} 60 440 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=Mop w=3u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 200 460 200 {}
 C {lab_pin.sym} 460 200 0 1 {name=l4 lab=vdd}
@@ -54,3 +54,8 @@ N 420 300 820 300 {}
 T {as the latch shifter's
 output buffer, into the
 DAC's switch gates} 460 90 0 0 0.22 0.22 {}
+T {half Mop's width, as in
+the latch shifter's buffer;
+the cell switches within 29 ns,
+far inside the 6.4 us to the
+next sample} 460 470 0 0 0.22 0.22 {}

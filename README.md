@@ -166,7 +166,7 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | flow | `flow/run.sh` | setup and hold slack of the routed logic at the slow and fast Liberty corners with a 5% derate, and the violations left |
 | shift, inject, compar | `benches/shift.spice`, `benches/inject.spice`, `benches/compar.spice` | the search's analog blocks alone: shifter delays and skew, the code shifter's delay and current, tone currents and their ratio, the comparator's residual offset and delay |
 
-The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the transient stops at the picked code. A second process (`benches/autotune_nearest.spice`) runs the nearest-code search and the picked code's AC run on the fixture, because the search's reset at each code would load Icarus again, which d_cosim cannot do in one process. Both processes take the same seed, and so the same mismatch draw: at ss_cold, sample 3, code 32, the two netlists gave output offsets of 2.002852 and 2.002853 mV, against several millivolts between samples. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
+The logic runs in the whole circuit from a 3.6 MHz digital oscillator, and its outputs reach the filter's pins through bridges with 5 ns edges and 1 kohm. Once `done` rises, the transient stops at the picked code. A second process (`benches/autotune_nearest.spice`) runs the nearest-code search and the picked code's AC run on the fixture, because the search's reset at each code would load Icarus again, which d_cosim cannot do in one process. Both processes take the same seed, and so the same mismatch draw: in a hand run at ss_cold, sample 3, code 32 (schematic, not kept), the two netlists gave output offsets of 2.002852 and 2.002853 mV, against several millivolts between samples. The planted fault `comparator_swap` swaps the comparator's inputs, which reverses every decision, and is aimed at row search_decisions, the shortest testbench that sees it. The planted bug `logic_early_polarity` makes the early second comparison follow a first comparison that says high, and fails row logic_bench.
 
 Every testbench that needs the code, except `model`, runs the same nearest-code search (`benches/search.control`) in its own ngspice process. It starts at code 32, takes its next trials from the AC -3 dB frequencies already found (a typical slope, then secant steps inside the bracket around 300 kHz), simulates every code at most once, and ends with the nearest code and both its neighbours, in four or five AC runs at the five corners. In the testbenches built on `benches/fixture.spice`, and in `decision`, the code is a parameter set by `alterparam` and a reset, so that the corner's nodesets follow it. `autotune` leaves the search to its second process. The search stops with a message when the nearest code is 0 or 63, except in `function`, which goes on at that code so that a dead filter still reports its gains. `benches/run.py` builds each command testbench's deck and reads its figures, and `tools/thd.py` measures distortion with a Hann-windowed FFT over whole periods resampled to a uniform grid.
 

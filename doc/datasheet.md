@@ -290,7 +290,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 - The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`, schematic): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
-- Simulating the filter: PSP103 and r3_cmc run as OSDI models with no Newton limiting, so a node fed by a current with no starting value is thrown far outside the supplies at the first iteration. Give the reference pin iref and every node outside the array and the common-mode sense strings a nodeset at the corner and code, as the project's testbenches do (`benches/nodesets/`, fitted on the code bits by `tools/nodesets.py`), and set the code by parameter with a reset so that the nodesets follow it. Newton's method then converges in about 17 iterations. In `signoff sim` of `dc` with 30 samples at ss_cold and at ff_cold, every operating point converged so, with no transient fallback. Without them every point takes gmin stepping, and at ss_cold most fall back to ngspice's transient operating point, which is no evidence of the right point.
+- Simulating the filter: PSP103 and r3_cmc run as OSDI models with no Newton limiting, so a node fed by a current with no starting value is thrown far outside the supplies at the first iteration. Give the reference pin iref and every node outside the array and the common-mode sense strings a nodeset at the corner and code, as the project's testbenches do (`benches/nodesets/`, fitted on the code bits by `tools/nodesets.py`), and set the code by parameter with a reset so that the nodesets follow it. Newton's method then converges in about 17 iterations. In `.ci/run` of commit c10219f (schematic) no operating point of the sign-off's testbenches fell back to the transient one, 150 `dc` samples included. Without them every point takes gmin stepping, and at ss_cold most fall back to ngspice's transient operating point, which is no evidence of the right point.
 - Only the resistor array is drawn. The OTAs, DAC, bias block, capacitors and top-level wiring are simulated from their schematics with estimated wire loads.
 - The model is linear and covers one corner per compile. It has no distortion, noise, supply dependence, start-up or mismatch, and its DC gain and offset are the nominal circuit's.
 - The input common mode is characterized from 0.975 V to 1.025 V. Outside that range the DC gain is not specified, and the model warns.

@@ -140,22 +140,22 @@ PSP103 and r3_cmc run as OSDI models with no Newton limiting, so from the fixtur
 - The pedestal converter alone, with ideal inputs, fails Newton from zero in a limit cycle, with p_gate thrown above vdd while its input pair is saturated. A 3 Mohm resistor from p_gate to p_d1 let it converge in 97 iterations, and 10 and 30 Mohm did not; it was dropped because it lowers the loop gain.
 - Code shifters that hold no state let Newton converge from nodesets of another code. A first one, an NMOS against a PMOS mirrored from the DAC's unit current, threw its inner node to 330 V at the first iteration with its bit low. One with an rhigh pull-up of about 1 Mohm to vdd converged, and with about 200 nodesets fitted over vdd at each corner Newton reached every point of `dc` at five corners with four samples in 42 to 87 iterations, about 1.8 s each at tt. It draws about 3.3 uA for each high bit at code 63 and moved the power at tt from 2.22 to 2.28 mW. It was not taken into the filter then, and the entries below take it in.
 
-The filter still reaches its points by gmin stepping and, at ss_cold, by source stepping after both kinds of gmin stepping fail (about 25 s each). In `.ci/run` of commit 37a1f1a, 7 of the 150 `dc` samples (four at ss_cold, three at ff_cold) fell back to the transient operating point on 1 to 6 of their points, so row op_fallbacks is listed in `signoff/pending`.
+Until the entries below, the filter reached its points by gmin stepping and, at ss_cold, by source stepping after both kinds of gmin stepping failed (about 25 s each). In `.ci/run` of commit 37a1f1a, 7 of the 150 `dc` samples (four at ss_cold, three at ff_cold) fell back to the transient operating point on 1 to 6 of their points, and row op_fallbacks was missed.
 
 ## The NaN at iref, and nodesets without the pins
-The NaN at the first Newton iteration comes from the reference pin. iref is fed by the testbench's 10 uA into the bias block's input diode, and no fixture gave it a starting value. From nodesets on every node inside the filter, written from the filter's own operating point at the same corner and code (tt, code 32), Newton still failed 300 of 300 iterations in a test deck. With the same nodesets and the testbench's pins (iref, the inputs and the outputs) added, it converged in 19 iterations. iref alone, with the fixture's sixteen nodesets, was not enough: Newton failed, and the transient fallback then took 35000 iterations. At ss_cold, code 32, Newton also failed with the nodesets of the OTAs, the DAC, the injector or the comparator left out, each block on its own, so the nodesets cover every block outside the array and the sense strings.
+The NaN at the first Newton iteration comes from the reference pin. iref is fed by the testbench's 10 uA into the bias block's input diode, and no fixture gave it a starting value. From nodesets on every node inside the filter, written from the filter's own operating point at the same corner and code (tt, code 32), Newton still failed 300 of 300 iterations in a test deck (schematic, run by hand and not kept, as are the other runs of this entry). With the same nodesets and the testbench's pins (iref, the inputs and the outputs) added, it converged in 19 iterations. iref alone, with the fixture's sixteen nodesets, was not enough: Newton failed, and the transient fallback then took 35000 iterations. At ss_cold, code 32, Newton also failed with the nodesets of the OTAs, the DAC, the injector or the comparator left out, each block on its own, so the nodesets cover every block outside the array and the sense strings.
 
 ## Nodesets that followed one code
-Nodesets taken at code 32 gave Newton's method no start at the search's other codes. In `signoff sim` of `dc` at ss_cold, Newton failed at four of the five codes, gmin and source stepping failed after it, and two points fell back to the transient operating point. The nodesets are now fitted on the code bits at each corner (a constant and one step for each bit, from operating points at codes 0, 1, 2, 4, 8, 16, 32 and 63), and the search sets the code by parameter and reset, so the nodesets follow it. The fit's largest error at code 27, which it was not fitted on, was 11 mV at tt and 2 to 51 mV at ss_hot, ff_cold and ff_hot, on the DAC's switch nodes. The up-shifters of the code no longer hold a state of their own (`shift_code`, an input transistor against a 1 Mohm pull-up), so each code has one operating point. With both, `signoff sim` of `dc` at ss_cold and ff_cold, 30 samples each, reached every operating point by Newton's method with no fallback, 28 s of one core for each sample against 100 to 400 s, and the worst DC gains were those of `.ci/run` of commit 37a1f1a (-0.158 dB at ss_cold, -0.179 dB at ff_cold).
+Nodesets taken at code 32 gave Newton's method no start at the search's other codes. In `signoff sim` of `dc` at ss_cold, Newton failed at four of the five codes, gmin and source stepping failed after it, and two points fell back to the transient operating point. The nodesets are now fitted on the code bits at each corner (a constant and one step for each bit, from operating points at codes 0, 1, 2, 4, 8, 16, 32 and 63), and the search sets the code by parameter and reset, so the nodesets follow it. The fit's largest error at code 27, which it was not fitted on, was 11 mV at tt and 2 to 51 mV at ss_hot, ff_cold and ff_hot, on the DAC's switch nodes, and 214 mV at ss_cold, whose points came from the transient fallback (next entry). The up-shifters of the code no longer hold a state of their own (`shift_code`, an input transistor against a 1 Mohm pull-up), so each code has one operating point. With both, `signoff sim` of `dc` at ss_cold and ff_cold, 30 samples each, reached every operating point by Newton's method with no fallback, 28 s of one core for each sample against 100 to 400 s, and the worst DC gains were those of `.ci/run` of commit 37a1f1a (-0.158 dB at ss_cold, -0.179 dB at ff_cold).
 
 ## Operating points at ss_cold for the nodesets
 At ss_cold every operating point of the `operating` testbench, which writes the points that the nodesets are fitted on, falls back to the transient operating point, and the injector's switch nodes, with every switch off, settle anywhere between runs (up to 1.1 V apart). `tools/nodesets.py` gives each node that the fit misses by more than 50 mV its median over the codes, 43 nodes at ss_cold and none at the other corners. The nodesets only set the starting point, and Newton's method then converges on the circuit's own operating point.
 
 ## Each nodeset costs an iteration's time
-With 643 nodesets one Newton iteration takes about 70 ms against 5.7 ms without, because ngspice scans the matrix for every nodeset in each iteration that holds it. An operating point now takes 1.2 to 1.9 s of one core, 17 iterations, and a search pass about 5 s, of which 1.6 s is the reset.
+With 643 nodesets one Newton iteration takes about 70 ms against 5.7 ms without, because ngspice scans the matrix for every nodeset in each iteration that holds it. An operating point now takes 1.2 to 1.9 s of one core, 17 iterations, and a search pass about 5 s, of which 1.6 s is the reset (hand runs of the `dc` deck at tt and ss_cold, schematic). Not fixed: leaving out any one block's nodesets made Newton fail at ss_cold (the entry on the NaN at iref), so the count stays, and `dc` remains the second largest cost of the sign-off (`doc/runs.md`).
 
 ## The nearest code after the start-up search
 With the nearest-code search in the start-up search's own process after the transient, the code set by `alter` and the nodesets held at code 32, since a reset would load Icarus again, three of its operating points at ss_cold fell back to the transient one (`signoff sim` of `autotune` at five corners), and that run took 1092 s, 247 s of them after the transient. The search now runs in a second process on the fixture with the same seed, where the reset at each code lets the nodesets follow it.
 
 ## KLU in the transients
-KLU took 145 s against Sparse's 184 s for the first 20 us of the `autotune` transient at tt, with the same 5374 timepoints and 17150 iterations. The testbenches whose time goes into transients (`autotune`, `decision`, `thd`, `compare`, `function`) now set KLU in their own decks. Their operating points start from the corner's nodesets, so the source stepping that failed with KLU on a `dc` sample at ff_cold is not reached. The other testbenches keep Sparse.
+KLU took 145 s against Sparse's 184 s for the first 20 us of the `autotune` transient at tt, with the same 5374 timepoints and 17150 iterations. The testbenches whose time goes into transients (`autotune`, `decision`, `thd`, `compare`, `function`) now set KLU in their own decks. Their operating points start from the corner's nodesets, so the source stepping that failed with KLU on a `dc` sample at ff_cold is not reached. `thd`, `compare`, `function` and `decision` gave the same figures at tt with KLU as with Sparse (`signoff sim`, schematic). The other testbenches keep Sparse.

@@ -110,7 +110,7 @@ Before this part, the search's accuracy under mismatch was known only from the m
 
 ## Core time of the sign-off
 
-`.ci/run` of commit c10219f on a clean clone with an empty HOME, on 2026-12-27 from 03:56, took 2869 s and exited 0, with nothing else running on the 8-core machine. Both configurations ended SIGNOFF PASS. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The array's configuration ran beside the filter's for its first ten minutes, so the machine held about twice as many processes as cores then, and those spans overstate the core time.
+`.ci/run` of commit c10219f on a clean clone with an empty HOME, on 2026-12-27 from 03:56, took 2869 s and exited 0, with nothing else running on the 8-core machine. Both configurations ended SIGNOFF PASS. The table is read by `tools/core_time.py` from the run folders in `build/signoff/`: each run is one ngspice process on one core, from the netlist signoff writes at its start to the last file it writes. The array's configuration ran beside the filter's for its first five minutes, so the machine held about twice as many processes as cores then, and those spans overstate the core time.
 
 | testbench | runs | core-s | longest (s) |
 |---|---|---|---|
@@ -143,4 +143,4 @@ The array's configuration, beside it:
 | spec/ratio | 150 | 1839 | 23 |
 | all | 150 | 1839 | |
 
-In all the sign-off took about 18500 core-s (309 core-minutes) against the budget of about 200, down from 34500 in the run of commit 37a1f1a and about 47800 in that of 50a2abd. No operating point of the spec check's testbenches fell back to the transient one. `dc` costs 26 s for each sample against 67 s, because Newton's method converges from the corner's nodesets at every code where gmin and source stepping used to run first. The whole-circuit search is still the longest run, 800 to 870 s for each corner, all of it in the transient of nine comparisons or fewer, and its runs start about 20 minutes into the sign-off, once the locked rows' runs have been handed out. The spec check took 2142 s and the faults 626 s after it. The planted fault dac_bit2_gate costs more than the model row itself (442 s at ss_cold), because its miswired DAC leaves the corner's nodesets off at some codes: gmin stepping ran on 10 to 16 of its points at each corner, and 2 points at ss_cold fell back to the transient operating point in that deliberately broken copy.
+In all the sign-off took about 18500 core-s (309 core-minutes) against the budget of about 200, down from 34500 in the run of commit 37a1f1a and about 47800 in that of 50a2abd. No operating point of the spec check's testbenches fell back to the transient one. `dc` costs 26 s for each sample against 67 s, because Newton's method converges from the corner's nodesets at every code where gmin and source stepping used to run first. The whole-circuit search is still the longest run, 800 to 870 s for each corner, nearly all of it in the transient of nine comparisons or fewer, and its runs start about 20 minutes into the sign-off, once the locked rows' runs have been handed out. The spec check took 2142 s and the faults 626 s after it. The planted fault dac_bit2_gate costs more than the model row itself (442 s at ss_cold), because its miswired DAC leaves the corner's nodesets off at some codes: gmin stepping ran on 10 to 16 of its points at each corner, and 2 points at ss_cold fell back to the transient operating point in that deliberately broken copy.
