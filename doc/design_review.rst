@@ -183,6 +183,12 @@ circuit, and the run that covers it.
      - row noise at five corners (58.3 uVrms at ss_hot and 59.3 uVrms at
        ff_hot in ``.ci/run`` of commit c1c8c82); the ``ratio`` testbench of
        ``signoff/rarray.toml`` for the array and its gate-node pole
+   * - D7
+     - Row noise stops at 281.8 kHz, and to 300 kHz the stretch goal is
+       missed at ff_hot. A held code does not follow temperature.
+     - documents
+     - The datasheet gives the band, the misses and when to search again.
+     - ``signoff/pending`` (noise_band)
    * - E1
      - With the inputs undriven until a driver connected at 40 us, the input
        common mode ran to 3.21 V and the outputs to 2.33 V at tt. ``cm_sense``

@@ -64,6 +64,8 @@ The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-27 
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
+Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot.
+
 All four planted faults failed their rows in the same run: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -100.6 dB so no rejection was printed, dac_bit2_gate moved fc_error_pct to 3.72% to 17.8%, and logic_early_polarity failed 86 checks of logic_bench. The whole `.ci/run` took 2869 s, against the aim of 30 minutes (see the core-time table in `doc/runs.md`).
 
 The array's own configuration `signoff/rarray.toml` ended SIGNOFF PASS in the same run: DRC, LVS and extraction passed, and row cell_ratio (30 samples at each corner, on the extracted layout, which signoff tags layout) is met. The planted fault `dummy_gate_on_m0` was caught by LVS. The array is 24016 um^2.
@@ -117,7 +119,7 @@ Each input is held near 0.3 vdd by an rhigh divider of about 100 kohm Thevenin i
 
 The leaf cells are xschem schematics, netlisted by the Makefile with xschem into `build/`. The regular cells repeat one unit many times, so their schematics are typed out by short scripts (`cells/rarray.py` for rarray and rarray_plain, `cells/tune_dac.py` for tune_dac, both drawing with `cells/sheet.py`). Each script draws the units in rows joined by wires, with the reason for each size beside the first device of its group, and the sign-off compares the committed schematics with the ones that the scripts type into `build/schematics/`. The schematics of ota and bias are drawn by hand. Those of shift, shift_code, shift_down, inject and compar are their cells' source as committed. The SPICE top is hand-written and carries estimated wire loads on the nets between blocks, with the rule stated in the file. The wiring inside the resistor array comes from its extracted layout.
 
-A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. At tt and V_c of about 1.21 V the `ratio` testbench read 39.1 to 39.7 kohm per cell over 30 samples (`.ci/run` of commit c1c8c82, extracted), against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to bring the output noise under 60 uVrms at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
+A cell is one channel of two series sg13_hv_nmos (9 um by 7.5 um each, 135 um^2 in all), with two straight 1 Mohm rhigh legs of eight 125 kohm segments. At tt and V_c of about 1.21 V the `ratio` testbench read 39.1 to 39.7 kohm per cell over 30 samples (`.ci/run` of commit c1c8c82, extracted), against C1 = 10 pF and C2 = 20 pF per side (4 and 8 cap_cmim units of 40.82 um square). The cells and capacitors were widened from 6.8 um, 7.5 pF and 15 pF to lower the output noise at 125 C (see `doc/failures.md`). The `ratio` testbench of `signoff/rarray.toml` prints the gate node's pole on the extracted array (pole_khz).
 
 ### Resistor array layout
 
@@ -157,7 +159,7 @@ The architecture splits each cell into two series halves if the ratio is under 3
 | stability | `benches/stability.spice`, `benches/stability_op.spice` | phase margin of each OTA's differential and common-mode loop and of each bias loop, opened in place, at codes 0 and 63 |
 | startup | `benches/startup.spice` | settling after a 10 us supply ramp, outputs and gate nodes |
 | power | `benches/power.spice` | supply power at code 63 |
-| noise | `benches/noise.spice` | output noise from 1 Hz to 300 kHz, from `.noise` |
+| noise | `benches/noise.spice` | differential output noise from 1 Hz to 281.8 kHz, the last point of a 20-per-decade sweep, estimated from .noise at the nearest code |
 | model | `benches/model.spice`, `benches/model_compare.spice` | the real-number model's parameters from block runs, and its corner frequency against the transistors' at 19 codes |
 | startup_undriven | `benches/startup_undriven.spice` | the highest input or output pin while the inputs are held only by 1 Tohm, and settling after a driver connects at 40 us |
 | autotune | `benches/autotune.spice` with `benches/autotune_cosim.sv`, then `benches/autotune_nearest.spice` | the start-up search with the logic co-simulated in Icarus through d_cosim: time to done, the picked code and its -3 dB error, the code less the nearest code, the largest swings during the search, and the skew of the shifted tone and sampling edges |

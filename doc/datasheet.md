@@ -82,7 +82,7 @@ The cell conductance follows V_c, and the corner frequency follows the conductan
 
 The transistor figures are from the `tune` testbench in `.ci/run` of commit c1c8c82 (schematic, array extracted). The last column is from `make model-sweeps` on the corner files that `make model-corners` wrote from the sources of commit ecfa9d5, whose circuits are those of c1c8c82 (model). Where the model's nearest code differs (tt and ss_hot), the model reads a little low, so its choice is the next code up, whose transistor corner is 304.8 and 302.6 kHz (the `model` bench in the same CI run).
 
-A code is chosen once per die, because under mismatch at tt the nearest code spread from 21 to 29 over 30 samples (`make tune-mismatch`, commit c1c8c82, schematic), so a fixed code is not enough for the 3.5% tuning accuracy. The start-up search below finds it after reset. With `auto` low the code comes from `d_in`, for example from a trim at test.
+A code is chosen for each die, because under mismatch at tt the nearest code spread from 21 to 29 over 30 samples (`make tune-mismatch`, commit c1c8c82, schematic), so a fixed code is not enough for the 3.5% tuning accuracy. A code sets the corner only at the temperature and supply where it was found. The nearest code moves from 27 at ss_cold to 51 at ss_hot in the table above. To keep the corner within 3.5%, repeat the search with a new release of `rst_n` (or set `d_in`) after the die's temperature or the supply has moved. The start-up search below finds the code after reset. With `auto` low the code comes from `d_in`, for example from a trim at test.
 
 ## Start-up search
 
@@ -153,6 +153,8 @@ The table gives every row of the specification and the project's own rows, with 
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
+Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot.
+
 | row | conditions |
 |---|---|
 | thd | 1.0 Vppd differential output at 20 kHz, at the code nearest 300 kHz, Hann-windowed FFT over three periods |
@@ -161,7 +163,7 @@ The table gives every row of the specification and the project's own rows, with 
 | offset | input-referred offset, sigma of 30 fixed-seed mismatch samples |
 | dc_gain | DC gain from the source, worst of 30 mismatch samples at each corner |
 | power | supply power at 3.3 V, 27 C, code 63, iref included |
-| noise | differential output noise from 1 Hz to 300 kHz, estimated from .noise at the nearest code |
+| noise | differential output noise from 1 Hz to 281.8 kHz, the last point of a 20-per-decade sweep, estimated from .noise at the nearest code |
 | function_tt, function | gain at 100 kHz less gain at 3 MHz in a transient, printed only when the 100 kHz gain is within 1 dB of unity |
 | stability_dm, stability_cm | phase margin of each OTA's differential and common-mode loop, opened in place, at codes 0 and 63 |
 | startup | settling of the outputs and gate nodes after a 10 us supply ramp |
@@ -190,18 +192,18 @@ Every sample meets -55 dB, the worst by 1.3 dB. The input-referred offset sigma 
 
 The tuning path was run under mismatch with 30 samples at tt and ff_cold (`make tune-mismatch`, commit c1c8c82, schematic). The nearest code spread from 21 to 29 at tt and 10 to 17 at ff_cold, the worst error of the nearest code was 1.32% and 2.01%, and the steps to the neighbours stayed between 2.48% and 5.30%. The DNL of the current into a gate node was within -0.38 to +0.41 LSB, and every sample was monotonic around its nearest code.
 
-At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit c1c8c82, schematic), every row held. The least margins were the common-mode phase margin at 55.3 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
+At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit c1c8c82, schematic), every binding row held. The noise stretch goal is missed at ss_hot with the fast-side passives and at ff_hot with 3.0 V, which those runs do not include (`doc/failures.md`). The least margins were the common-mode phase margin at 55.3 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
 
 ## Power, noise and area
 
 | figure | value | condition | run |
 |---|---|---|---|
 | supply power | 2.28 mW | 3.3 V, 27 C, code 63, iref included | `.ci/run` of c10219f, schematic |
-| output noise, 1 Hz to 300 kHz | 48.8 uVrms | tt, nearest code | same |
-| output noise, worst corner | 59.3 uVrms | ff_hot, code 27 | same |
+| output noise | 48.8 uVrms | tt, nearest code, 1 Hz to 281.8 kHz | same |
+| output noise, worst corner | 59.3 uVrms | ff_hot, code 27, 1 Hz to 281.8 kHz | same |
 | resistor array | 213.3 um by 112.5 um, 24016 um^2 | drawn with dummies and tie ring | same, extracted |
 
-The noise is an estimate from .noise, since the filter is continuous-time. The stretch goal of 60 uVrms is met at every corner, by 0.7 uVrms at ff_hot and 1.7 uVrms at ss_hot, where the cells' channels give most of the noise (`doc/failures.md`). Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
+The noise is an estimate from .noise, since the filter is continuous-time. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. The cells' channels give most of the noise (`doc/failures.md`). Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
 
 ## Real-number model
 
@@ -287,7 +289,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 
 ## Known limits
 
-- The output noise stretch goal of 60 uVrms is met with little to spare at 125 C (59.3 uVrms at ff_hot, 58.3 uVrms at ss_hot). The noise is an estimate from .noise over 1 Hz to 300 kHz, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
+- The output noise stretch goal of 60 uVrms is missed at 125 C when the noise is integrated to 300 kHz: at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. Row noise integrates only to 281.8 kHz, the last point of its 20-per-decade sweep, and reads 59.3 uVrms at ff_hot and 58.3 uVrms at ss_hot. The noise is an estimate from .noise, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`, schematic): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
 - Simulating the filter: PSP103 and r3_cmc run as OSDI models with no Newton limiting, so a node fed by a current with no starting value is thrown far outside the supplies at the first iteration. Give the reference pin iref and every node outside the array and the common-mode sense strings a nodeset at the corner and code, as the project's testbenches do (`benches/nodesets/`, fitted on the code bits by `tools/nodesets.py`), and set the code by parameter with a reset so that the nodesets follow it. Newton's method then converges in about 17 iterations. In `.ci/run` of commit c10219f (schematic) no operating point of the sign-off's testbenches fell back to the transient one, 150 `dc` samples included. Without them every point takes gmin stepping, and at ss_cold most fall back to ngspice's transient operating point, which is no evidence of the right point.
