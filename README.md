@@ -64,7 +64,7 @@ The table below is typed out by `tools/results.py` from `.ci/run` of 2026-12-27 
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
-Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot.
+Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot (a hand run of the noise testbench at commit d7e4597, schematic, array extracted, in `doc/failures.md`).
 
 All four planted faults failed their rows in the same run: comparator_swap gave 0 of 2 right decisions at all five corners, dead_pedestal left the 100 kHz gain at -100.6 dB so no rejection was printed, dac_bit2_gate moved fc_error_pct to 3.72% to 17.8%, and logic_early_polarity failed 86 checks of logic_bench. The whole `.ci/run` took 2869 s, against the aim of 30 minutes (see the core-time table in `doc/runs.md`).
 

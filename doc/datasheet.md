@@ -153,7 +153,7 @@ The table gives every row of the specification and the project's own rows, with 
 | undriven_level | <= 1.5 V | 1.15 | 1.05 | 1.04 | 1.24 | 1.22 | schematic | met |
 | search_decisions | >= 2 decisions | 2 | 2 | 2 | 2 | 2 | schematic | met |
 
-Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot.
+Row noise integrates from 1 Hz to 281.8 kHz, the last point of its 20-per-decade sweep. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot (a hand run of the noise testbench at commit d7e4597, schematic, array extracted, in `doc/failures.md`).
 
 | row | conditions |
 |---|---|
@@ -192,7 +192,7 @@ Every sample meets -55 dB, the worst by 1.3 dB. The input-referred offset sigma 
 
 The tuning path was run under mismatch with 30 samples at tt and ff_cold (`make tune-mismatch`, commit c1c8c82, schematic). The nearest code spread from 21 to 29 at tt and 10 to 17 at ff_cold, the worst error of the nearest code was 1.32% and 2.01%, and the steps to the neighbours stayed between 2.48% and 5.30%. The DNL of the current into a gate node was within -0.38 to +0.41 LSB, and every sample was monotonic around its nearest code.
 
-At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit c1c8c82, schematic), every binding row held. The noise stretch goal is missed at ss_hot with the fast-side passives and at ff_hot with 3.0 V, which those runs do not include (`doc/failures.md`). The least margins were the common-mode phase margin at 55.3 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
+At the crossings that the ranges allow beyond the five corners (fast and hot at 3.0 V, and each process with the passives of the opposite side, `make crossings`, commit c1c8c82, schematic), every binding row held. Those runs have no noise row. A hand run of the noise testbench integrated to 300 kHz (`doc/failures.md`) misses the noise stretch goal at ss_hot with the fast-side passives and at ff_hot with 3.0 V. The least margins were the common-mode phase margin at 55.3 deg and the bias block's saturation margin at 122 mV. The tables of all three runs are in `doc/runs.md`.
 
 ## Power, noise and area
 
@@ -203,7 +203,7 @@ At the crossings that the ranges allow beyond the five corners (fast and hot at 
 | output noise, worst corner | 59.3 uVrms | ff_hot, code 27, 1 Hz to 281.8 kHz | same |
 | resistor array | 213.3 um by 112.5 um, 24016 um^2 | drawn with dummies and tie ring | same, extracted |
 
-The noise is an estimate from .noise, since the filter is continuous-time. Integrated to 300 kHz, the stretch goal of 60 uVrms is missed at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. The cells' channels give most of the noise (`doc/failures.md`). Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
+The noise is an estimate from .noise, since the filter is continuous-time. Integrated to 300 kHz in a hand run at commit d7e4597 (schematic, array extracted, `doc/failures.md`), the stretch goal of 60 uVrms is missed at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. The cells' channels give most of the noise (`doc/failures.md`). Only the resistor array is drawn. The integrating capacitors alone take 24 cap_cmim units of 40.82 um by 40.82 um (40000 um^2), and the OTAs, DAC and bias block are not drawn yet.
 
 ## Real-number model
 
@@ -289,7 +289,7 @@ The frequency response (codes 17, 26 and 35 at tt, the code the block runs predi
 
 ## Known limits
 
-- The output noise stretch goal of 60 uVrms is missed at 125 C when the noise is integrated to 300 kHz: at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. Row noise integrates only to 281.8 kHz, the last point of its 20-per-decade sweep, and reads 59.3 uVrms at ff_hot and 58.3 uVrms at ss_hot. The noise is an estimate from .noise, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
+- The output noise stretch goal of 60 uVrms is missed at 125 C when the noise is integrated to 300 kHz (hand run in `doc/failures.md`, schematic): at ff_hot, at ff_hot with 3.0 V and at ss_hot with the fast-side passives. Row noise integrates only to 281.8 kHz, the last point of its 20-per-decade sweep, and reads 59.3 uVrms at ff_hot and 58.3 uVrms at ss_hot. The noise is an estimate from .noise, and the extracted OTAs, DAC and capacitors, once drawn, may add to it.
 - The THD stretch goal of -65 dB is met by every corner of the nominal circuit but missed by 20 of 30 mismatch samples at ff_cold and by some at every other corner. The HD2 comes from a 20 kHz common-mode tone of up to 2.9 mV on the summing nodes, a sum of many small cell mismatches.
 - The start-up search needs driven, quiet inputs, and it swings the outputs beyond the characterised 1.0 Vppd while it runs. Its accuracy under mismatch on transistors rests on four samples so far (`doc/runs.md`, schematic): three ended within 2.89% and one stopped in the simulator with no figure; `make autotune-mismatch` has not been run in full.
 - Simulating the filter: PSP103 and r3_cmc run as OSDI models with no Newton limiting, so a node fed by a current with no starting value is thrown far outside the supplies at the first iteration. Give the reference pin iref and every node outside the array and the common-mode sense strings a nodeset at the corner and code, as the project's testbenches do (`benches/nodesets/`, fitted on the code bits by `tools/nodesets.py`), and set the code by parameter with a reset so that the nodesets follow it. Newton's method then converges in about 17 iterations. In `.ci/run` of commit c10219f (schematic) no operating point of the sign-off's testbenches fell back to the transient one, 150 `dc` samples included. Without them every point takes gmin stepping, and at ss_cold most fall back to ngspice's transient operating point, which is no evidence of the right point.

@@ -161,7 +161,7 @@ With the nearest-code search in the start-up search's own process after the tran
 KLU took 145 s against Sparse's 184 s for the first 20 us of the `autotune` transient at tt, with the same 5374 timepoints and 17150 iterations. The testbenches whose time goes into transients (`autotune`, `decision`, `thd`, `compare`, `function`) now set KLU in their own decks. Their operating points start from the corner's nodesets, so the source stepping that failed with KLU on a `dc` sample at ff_cold is not reached. `thd`, `compare`, `function` and `decision` gave the same figures at tt with KLU as with Sparse (`signoff sim`, schematic). The other testbenches keep Sparse.
 
 ## Noise integrated short of 300 kHz
-Row noise is read from `noise v(outp, outn) vinp dec 20 1 300k`. A sweep of 20 points a decade from 1 Hz has no point at 300 kHz, so onoise_total ends at 281.8 kHz, and the row's figures (48.8 to 59.3 uVrms in `.ci/run` of commit c10219f) cover 1 Hz to 281.8 kHz only. A copy of the noise testbench with a second `.noise` from 281.8 to 300 kHz, added in power to the first (`signoff sim` by hand at commit d7e4597, schematic with the array extracted), read 49.6 uVrms at tt, 42.0 at ss_cold, 59.3 at ss_hot, 43.2 at ff_cold and 60.4 at ff_hot. At the crossings, which have no nodesets of their own, the run borrowed those of the same process and temperature, and no operating point fell back: 60.3 uVrms at ff_hot with 3.0 V, 61.7 at ss_hot with the fast-side passives (60.7 already to 281.8 kHz), and at most 57.9 at the other three. From 281.8 to 300 kHz the density at ff_hot still averages about 84 nV/rtHz. The testbench is unchanged. The README and the datasheet give the band that the row integrates and the corners where the stretch goal is missed to 300 kHz, and `signoff/pending` lists the miss.
+Row noise is read from `noise v(outp, outn) vinp dec 20 1 300k`. A sweep of 20 points a decade from 1 Hz has no point at 300 kHz, so onoise_total ends at 281.8 kHz, and the row's figures (41.3 to 59.3 uVrms in `.ci/run` of commit c10219f) cover 1 Hz to 281.8 kHz only. A copy of the noise testbench with a second `.noise` from 281.8 to 300 kHz, added in power to the first (`signoff sim` by hand at commit d7e4597, schematic with the array extracted), read 49.6 uVrms at tt, 42.0 at ss_cold, 59.3 at ss_hot, 43.2 at ff_cold and 60.4 at ff_hot. At the crossings, which have no nodesets of their own, the run borrowed those of the same process and temperature, and no operating point fell back: 60.3 uVrms at ff_hot with 3.0 V, 61.7 at ss_hot with the fast-side passives (60.7 already to 281.8 kHz), and at most 57.9 at the other three. From 281.8 to 300 kHz the density at ff_hot still averages about 84 nV/rtHz. The testbench is unchanged. The README and the datasheet give the band that the row integrates and the corners where the stretch goal is missed to 300 kHz, and `signoff/pending` lists the miss.
 
 ## A held code and temperature
-The datasheet said that a code is chosen once per die. The code trims process and mismatch, but the corner at a held code moves with temperature and supply: the nearest code is 27 at ss_cold and 51 at ss_hot, and 14 at ff_cold and 27 at ff_hot, pairs that differ only in temperature. The logic holds its code after `done` until the next reset. The datasheet now tells the user to repeat the search, or set `d_in` again, after the die's temperature or the supply has moved.
+The datasheet said that a code is chosen once per die. The code trims process and mismatch, but the corner at a held code moves with temperature and supply: the nearest code is 27 at ss_cold and 51 at ss_hot, and 14 at ff_cold and 27 at ff_hot, pairs that differ only in temperature. In the hand noise run above the nearest code at ff_hot moved from 27 to 28 with the supply at 3.0 V in place of 3.6 V. The logic holds its code after `done` until the next reset. The datasheet now tells the user to repeat the search, or set `d_in` again, after the die's temperature or the supply has moved.
